@@ -1,0 +1,27 @@
+Sukha-drive drive: calibration, then a 10 kHz sine of 1.6 Vpp at the output into 32 ohm || 100 pF
+
+.include ../circuit/sukha_core.spice
+
+* codec output: mid-supply, then 0.8 V peak at 10 kHz from 40 us
+bsource insource 0 V = v(vmid) - (time > 40u ? 0.8 * sin(6.283185307e4 * (time - 40u)) : 0)
+rsource insource in 100
+
+.include harness.inc
+
+.save v(out) v(in) v(vcm) v(done)
+.tran 20n 240u 0 20n
+
+.meas tran done_at when v(done)={dvdd/2} rise=1
+.meas tran out_pp pp v(out) from=140u to=240u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let out = v(out)
+let vin = v(in)
+let vcm = v(vcm)
+wrdata drive.dat out vin vcm
+.endc
+
+.end

@@ -1,0 +1,126 @@
+"""Waveform measurements for the driver's transient benches."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two rows of data")
+    names, rows = lines[0], lines[1:]
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has rows of another width than its header")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} has a value that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name} among {', '.join(table)}")
+    return table[name]
+
+
+def settle_time(time, value, start, tolerance):
+    """The time after start from which value stays within tolerance (a fraction) of its final value.
+
+    The final value is the mean of the last 5% of the record, so a short ripple at the end
+    does not move it."""
+    tail = time >= time[-1] - 0.05 * (time[-1] - time[0])
+    final = float(np.mean(value[tail]))
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative band has no width")
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > tolerance * abs(final)))[0]
+    if len(outside) == 0:
+        return float(start)
+    last = outside[-1]
+    if last >= len(time) - 1 or time[last + 1] >= time[tail][0]:
+        raise MeasureError("the value has not settled before the end of the record")
+
+    # crossing into the band, interpolated
+    edge = final + math.copysign(tolerance * abs(final), value[last] - final)
+    share = (edge - value[last]) / (value[last + 1] - value[last])
+    return float(time[last] + share * (time[last + 1] - time[last]))
+
+
+def first_rise(time, value, threshold):
+    """The first time at which value rises through threshold."""
+    above = np.nonzero(value >= threshold)[0]
+    if len(above) == 0:
+        raise MeasureError("the signal never reaches its threshold")
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    share = (threshold - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def tracking_error_pct(time, out, ideal, period, start, full_scale):
+    """Largest deviation of out from ideal over whole periods from start, less the mean deviation
+    (the output offset), as a percentage of full_scale."""
+    periods = math.floor((time[-1] - start) / period + 1e-9)
+    if periods < 1:
+        raise MeasureError("the record holds no whole period after the start")
+    stop = start + periods * period
+    grid = np.linspace(start, stop, 200 * periods + 1)
+    deviation = np.interp(grid, time, out) - np.interp(grid, time, ideal)
+    offset = np.trapezoid(deviation, grid) / (stop - start)
+    return float(np.max(np.abs(deviation - offset)) / full_scale * 100)
+
+
+def startup(folder):
+    """cal_cycles: clock cycles of 1 us from the ramp's start to a quiescent current settled within 1% after done."""
+    table = read_table(os.path.join(folder, "startup.dat"))
+    time, iq, done = column(table, "time"), column(table, "iq"), column(table, "done")
+    dvdd = float(np.max(done))
+    if dvdd < 1.0:
+        raise MeasureError("done never rises")
+    done_at = first_rise(time, done, dvdd / 2)
+    return {"done_cycles": done_at / 1e-6, "cal_cycles": settle_time(time, iq, done_at, 0.01) / 1e-6}
+
+
+def drive(folder, period=100e-6, start=None, full_scale=0.8):
+    """err_pct: out against the inverted input about vcm, over whole periods."""
+    table = read_table(os.path.join(folder, "drive.dat"))
+    time = column(table, "time")
+    out, source, vcm = column(table, "out"), column(table, "vin"), column(table, "vcm")
+    if start is None:
+        start = float(os.environ.get("DRIVE_START", "140e-6"))
+    return {"err_pct": tracking_error_pct(time, out - vcm, vcm - source, period, start, full_scale)}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in ("startup", "drive"):
+        print("usage: measure.py startup|drive FOLDER", file=sys.stderr)
+        return 2
+    try:
+        figures = {"startup": startup, "drive": drive}[argv[1]](argv[2])
+    except MeasureError as error:
+        print(f"measure.py: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
