@@ -22,6 +22,9 @@ let out = v(out)
 let vin = v(in)
 let vcm = v(vcm)
 wrdata drive.dat out vin vcm
+
+* one analysis only
+quit
 .endc
 
 .end

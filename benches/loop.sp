@@ -1,73 +1,159 @@
-Sukha-drive loop gain by series voltage injection, speaker and line loads
+Sukha-drive loop: trim search on the core, then loop gain into 32 ohm and 10 kohm, each with 100 pF
 
-.include ../circuit/sukha_bias.spice
-.include ../circuit/sukha_ota.spice
-.include ../circuit/sukha_out.spice
-.include ../circuit/sukha_fb.spice
+.include ../circuit/sukha_core.spice
 
-* Supplies and reference
-Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
-Rcm vmid vcm 1k
+* supplies, reference and load
+vvdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vmid vmid 0 {vdd/2}
+rvcm vmid vcm 1k
+iiref vdd iref 10u
+rrefpar vdd iref 100meg
+rsource vmid in 100
+rload out vmid 32
+cload out vmid 100p
 
-* Speaker load, 32 ohm || 100 pF
-Iref1 vdd iref1 10u
-Xbias1 vdd 0 iref1 vbn1 vbnc1 vbp1 vbpc1 sukha_bias
-Xota1 vdd 0 vcm inn1 gp1 gn1 out1 vbn1 vbnc1 vbp1 vbpc1 sukha_ota
-Xout1 vdd 0 vdd 0 gp1 gn1 out1 rp1 fp1 rn1 fn1 sp1 sn1 sukha_out
-Vinj1 fb1 out1 dc 0 ac 1
-Xfb1 vmid inn1 fb1 0 sukha_fb
-Rload1 out1 vmid 32
-Cload1 out1 vmid 100p
+* trial code from the search, dvdd levels through 1 kohm
+.param b4=1 b3=0 b2=0 b1=0 b0=0
+vd4 d4drive 0 {dvdd*b4}
+vd3 d3drive 0 {dvdd*b3}
+vd2 d2drive 0 {dvdd*b2}
+vd1 d1drive 0 {dvdd*b1}
+vd0 d0drive 0 {dvdd*b0}
+rd4 d4drive d4 1k
+rd3 d3drive d3 1k
+rd2 d2drive d2 1k
+rd1 d1drive d1 1k
+rd0 d0drive d0 1k
 
-* Stand-ins for the DAC at code 10 and the sense holds of the comparator
-Ifp1 fp1 0 7u
-Ifn1 vdd fn1 7u
-Irp1 rp1 0 3u
-Irn1 vdd rn1 3u
-Esp1 sp1 0 vcm 0 1
-Esn1 sn1 0 vcm 0 1
+* comparator clock, first falling edge at 1 us
+vclk clkdrive 0 PULSE(0 {dvdd} 0.5u 20n 20n 480n 1u)
+rclk clkdrive clk 1k
 
-* Line load, 10 kohm || 100 pF
-Iref2 vdd iref2 10u
-Xbias2 vdd 0 iref2 vbn2 vbnc2 vbp2 vbpc2 sukha_bias
-Xota2 vdd 0 vcm inn2 gp2 gn2 out2 vbn2 vbnc2 vbp2 vbpc2 sukha_ota
-Xout2 vdd 0 vdd 0 gp2 gn2 out2 rp2 fp2 rn2 fn2 sp2 sn2 sukha_out
-Vinj2 fb2 out2 dc 0 ac 1
-Xfb2 vmid inn2 fb2 0 sukha_fb
-Rload2 out2 vmid 10k
-Cload2 out2 vmid 100p
+* The core's leaves, with the injection source between the output and Rf.
+* Rf and the OTA gate are kohms against the output stage's few ohms.
+xbias vdd 0 iref vbn vbnc vbp vbpc sukha_bias
+xfb in inn fb 0 sukha_fb
+vinj fb out dc 0 ac 1
+xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
+xout vdd 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+xicmp vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
+xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
+xlvl4 vdd dvdd 0 d4 t4 sukha_lvl
+xlvl3 vdd dvdd 0 d3 t3 sukha_lvl
+xlvl2 vdd dvdd 0 d2 t2 sukha_lvl
+xlvl1 vdd dvdd 0 d1 t1 sukha_lvl
+xlvl0 vdd dvdd 0 d0 t0 sukha_lvl
+ccmp cmp 0 10f
 
-Ifp2 fp2 0 7u
-Ifn2 vdd fn2 7u
-Irp2 rp2 0 3u
-Irn2 vdd rn2 3u
-Esp2 sp2 0 vcm 0 1
-Esn2 sn2 0 vcm 0 1
+* ammeters in the output-stage supply pins
+vpo vdd vddo 0
+vno vsso 0 0
 
 .control
-set num_threads=1
-op
-let iq_ma = 50 * (i(Esp1) - i(Esn1)) * 1000
-let vos_mv = (v(out1) - v(vmid)) * 1000
-print iq_ma vos_mv
 
-* T = -v(out)/v(fb), with out on the low-impedance side of the source
+* untrimmed current at codes 0, 10 and 31
+alterparam b4=0
+alterparam b3=0
+alterparam b2=0
+alterparam b1=0
+alterparam b0=0
+reset
+op
+let iq_code0_ma = (i(vpo) + i(vno)) / 2 * 1e3
+print iq_code0_ma
+alterparam b3=1
+alterparam b1=1
+reset
+op
+let iq_code10_ma = (i(vpo) + i(vno)) / 2 * 1e3
+print iq_code10_ma
+alterparam b4=1
+alterparam b3=1
+alterparam b2=1
+alterparam b1=1
+alterparam b0=1
+reset
+op
+let iq_code31_ma = (i(vpo) + i(vno)) / 2 * 1e3
+print iq_code31_ma
+
+* trim search: each trial latched by the transistor comparator on a falling clock edge
+alterparam b4=1
+alterparam b3=0
+alterparam b2=0
+alterparam b1=0
+alterparam b0=0
+reset
+tran 10n 1.2u
+meas tran decision4 find v(cmp) at=1.2u
+* each analysis is a plot of its own, so the threshold is kept as a variable
+meas tran supply find v(dvdd) at=1.2u
+let half = supply / 2
+set threshold = $&half
+if decision4 gt $threshold
+  alterparam b4=0
+end
+alterparam b3=1
+reset
+tran 10n 1.2u
+meas tran decision3 find v(cmp) at=1.2u
+if decision3 gt $threshold
+  alterparam b3=0
+end
+alterparam b2=1
+reset
+tran 10n 1.2u
+meas tran decision2 find v(cmp) at=1.2u
+if decision2 gt $threshold
+  alterparam b2=0
+end
+alterparam b1=1
+reset
+tran 10n 1.2u
+meas tran decision1 find v(cmp) at=1.2u
+if decision1 gt $threshold
+  alterparam b1=0
+end
+alterparam b0=1
+reset
+tran 10n 1.2u
+meas tran decision0 find v(cmp) at=1.2u
+if decision0 gt $threshold
+  alterparam b0=0
+end
+
+* calibrated point
+reset
+op
+let iq_trim_ma = (i(vpo) + i(vno)) / 2 * 1e3
+let code_trim = 16 * (v(d4) gt $threshold) + 8 * (v(d3) gt $threshold) + 4 * (v(d2) gt $threshold) + 2 * (v(d1) gt $threshold) + (v(d0) gt $threshold)
+let vos_mv = (v(out) - v(vmid)) * 1e3
+print iq_trim_ma code_trim vos_mv
+
+* loop gain T = -v(out)/v(fb), 32 ohm || 100 pF
 ac dec 50 10 1g
-let loop1 = -v(out1) / v(fb1)
-let loop2 = -v(out2) / v(fb2)
-let loop1_db = db(loop1)
-let loop2_db = db(loop2)
-let loop1_deg = 180 / pi * cph(loop1)
-let loop2_deg = 180 / pi * cph(loop2)
-meas ac ugf_hz when loop1_db=0 fall=1
-meas ac ugf_line_hz when loop2_db=0 fall=1
-meas ac phase_deg find loop1_deg at=ugf_hz
-meas ac phase_line_deg find loop2_deg at=ugf_line_hz
-meas ac gain_3k_db find loop1_db at=3k
+let loop = -v(out) / v(fb)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_deg find loop_deg at=ugf_hz
+meas ac gain_3k_db find loop_db at=3k
 let pm_deg = 180 + phase_deg
+print pm_deg gain_3k_db
+
+* line load, 10 kohm || 100 pF
+alter rload 10k
+op
+ac dec 50 10 1g
+let loop_line = -v(out) / v(fb)
+let loop_line_db = db(loop_line)
+let loop_line_deg = 180 / pi * cph(loop_line)
+meas ac ugf_line_hz when loop_line_db=0 fall=1
+meas ac phase_line_deg find loop_line_deg at=ugf_line_hz
 let pm_line_deg = 180 + phase_line_deg
-print pm_deg pm_line_deg
+print pm_line_deg
+quit
 .endc
 
 .end

@@ -1,50 +1,52 @@
-Sukha-drive input-referred noise, 20 Hz to 20 kHz
+Sukha-drive input-referred noise at the nominal code, 20 Hz to 20 kHz
 
-.include ../circuit/sukha_bias.spice
-.include ../circuit/sukha_ota.spice
-.include ../circuit/sukha_out.spice
-.include ../circuit/sukha_fb.spice
+.include ../circuit/sukha_core.spice
 
-* KLU breaks .noise, so the sparse solver is named here
+* KLU breaks .noise
 .options sparse
 
-* Supplies and reference
-Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
-Rcm vmid vcm 1k
-Iref vdd iref 10u
+* supplies, reference and load
+vvdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vmid vmid 0 {vdd/2}
+rvcm vmid vcm 1k
+iiref vdd iref 10u
+rrefpar vdd iref 100meg
+rload out vmid 32
+cload out vmid 100p
+vpo vdd vddo 0
+vno vsso 0 0
 
-* Driver at the nominal code into 32 ohm || 100 pF
-Vin in vmid dc 0 ac 1
-Xbias vdd 0 iref vbn vbnc vbp vbpc sukha_bias
-Xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-Xout vdd 0 vdd 0 gp gn out rp fp rn fn sp sn sukha_out
-Xfb in inn out 0 sukha_fb
-Rload out vmid 32
-Cload out vmid 100p
+* input source with no resistance of its own, so only the driver's noise is referred
+vin in vmid dc 0 ac 1
 
-* Stand-ins for the DAC at code 10 and the sense holds of the comparator
-Ifp fp 0 7u
-Ifn vdd fn 7u
-Irp rp 0 3u
-Irn vdd rn 3u
-Esp sp 0 vcm 0 1
-Esn sn 0 vcm 0 1
+* nominal code 01010 and a stopped clock, dvdd levels through 1 kohm
+vd4 d4drive 0 0
+vd3 d3drive 0 {dvdd}
+vd2 d2drive 0 0
+vd1 d1drive 0 {dvdd}
+vd0 d0drive 0 0
+rd4 d4drive d4 1k
+rd3 d3drive d3 1k
+rd2 d2drive d2 1k
+rd1 d1drive d1 1k
+rd0 d0drive d0 1k
+vclk clkdrive 0 0
+rclk clkdrive clk 1k
+
+xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 sukha_core
+ccmp cmp 0 10f
 
 .control
-set num_threads=1
 op
-let iq_ma = 50 * (i(Esp) - i(Esn)) * 1000
+let iq_ma = (i(vpo) + i(vno)) / 2 * 1e3
 print iq_ma
-
-* The closed-loop gain is -1, so the output noise is the input-referred noise
-noise v(out) Vin dec 100 20 20k
+noise v(out) vin dec 50 20 20k
 setplot noise2
-let vn_uvrms = onoise_total * 1e6
-print vn_uvrms
-setplot noise1
-let vn_1k_nv = onoise_spectrum[170] * 1e9
-print vn_1k_nv
+let vn_uvrms = inoise_total * 1e6
+let vn_out_uvrms = onoise_total * 1e6
+print vn_uvrms vn_out_uvrms
+quit
 .endc
 
 .end

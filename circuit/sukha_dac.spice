@@ -1,0 +1,154 @@
+* Replica trim DAC and the fixed currents of the floating copies
+.subckt sukha_dac vdd vss vbn t4 t3 t2 t1 t0 rp fp rn fn
+
+* routes to the replica stacks
+* wire
+crp rp vss 30f
+* wire
+cfp fp vss 30f
+* wire
+crn rn vss 30f
+* wire
+cfn fn vss 30f
+
+* fixed source into fn
+* 7 uA, the vbn diode's density
+xfixed_ref fixed_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=4 ad=3.5 as=3.5 pd=15 ps=15
+* wide and long, weak inversion for a low vsd,sat and little dibl
+xfixed_diode_p fixed_p fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+xfixed_source fn fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+
+* fixed sink from fp
+* half-size copy of the wide pmos diode feeds a half-size nmos diode
+xfixed_copy fixed_n fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+xfixed_diode_n fixed_n fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+* twice the diode, wide and long for a vds,sat under 0.15 V
+xfixed_sink fp fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+
+* trim bias
+* Every trim device is the same 2/8 unit. Binary widths of one device missed
+* the ratios by 20% through the narrow-width effect and broke monotonicity.
+* 3 uA from vbn
+xtrim_ref trim_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.5 as=1.5 pd=7 ps=7
+* ten pmos units, 0.3 uA each
+xtrim_diode_p0 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p1 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p2 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p3 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p4 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p5 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p6 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p7 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p8 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_p9 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* ten units copy 3 uA
+xtrim_copy0 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy1 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy2 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy3 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy4 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy5 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy6 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy7 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy8 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_copy9 trim_n trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* ten nmos units, 0.3 uA each
+xtrim_diode_n0 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n1 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n2 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n3 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n4 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n5 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n6 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n7 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n8 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xtrim_diode_n9 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+
+* trim sink from rp, 0.3 uA a unit
+* bit 0, 1 unit
+xsink0_0 sink0 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* bit 1, 2 units
+xsink1_0 sink1 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink1_1 sink1 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* bit 2, 4 units
+xsink2_0 sink2 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink2_1 sink2 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink2_2 sink2 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink2_3 sink2 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* bit 3, 8 units
+xsink3_0 sink3 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink3_1 sink3 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink3_2 sink3 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink3_3 sink3 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink3_4 sink3 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink3_5 sink3 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink3_6 sink3 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink3_7 sink3 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* bit 4, 16 units
+xsink4_0 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_1 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_2 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_3 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_4 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_5 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_6 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_7 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_8 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_9 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_10 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_11 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_12 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_13 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_14 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsink4_15 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* switches, minimum size
+xsink_switch0 rp t0 sink0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch1 rp t1 sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch2 rp t2 sink2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch3 rp t3 sink3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch4 rp t4 sink4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* trim source into rn, 0.3 uA a unit
+* bit 0, 1 unit
+xsource0_0 source0 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* bit 1, 2 units
+xsource1_0 source1 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource1_1 source1 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* bit 2, 4 units
+xsource2_0 source2 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource2_1 source2 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource2_2 source2 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource2_3 source2 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* bit 3, 8 units
+xsource3_0 source3 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource3_1 source3 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource3_2 source3 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource3_3 source3 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource3_4 source3 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource3_5 source3 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource3_6 source3 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource3_7 source3 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* bit 4, 16 units
+xsource4_0 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_1 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_2 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_3 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_4 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_5 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_6 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_7 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_8 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_9 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_10 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_11 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_12 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_13 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_14 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+xsource4_15 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+* nmos switches, minimum size, since rn sits near 0.9 V and t is at vdd level
+xsource_switch0 source0 t0 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_switch1 source1 t1 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_switch2 source2 t2 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_switch3 source3 t3 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_switch4 source4 t4 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+.ends sukha_dac
