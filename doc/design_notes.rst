@@ -53,3 +53,52 @@ A missing logic image
   When the .vvp file is missing, ngspice reports that it cannot open it and then either hangs or runs on with
   the outputs at 0. The Makefile builds the image before any bench, and the benches measure from the rise of
   done, so a run without it gives no figure.
+
+Comparator, DAC and level shifters
+----------------------------------
+
+No room for a simple NMOS-sense mirror
+  At ss, 3.0 V, -20 C, an accurate L = 4 PMOS diode needs 1.5 to 1.6 V of VSG, which leaves no room above an
+  NMOS cascode that holds sn at vcm = 1.5 V. A wide diode that fits would mismatch by about 10%. sn is now
+  held at vcm by a regulated PMOS source with a small loop, and a matched copy feeds the summing node.
+
+The sn loop rang
+  A 0.3 pF Miller capacitor put the loop's unity-gain frequency on the non-dominant pole, and the summing node
+  rang by 0.3 V. 0.6 pF with a 15 kohm nulling resistor and a 2 uA tail gives about 71 degrees.
+
+sp as the loop reference latched
+  With sp as the reference of the sn loop, a positive loop closed through the copy, the 200 kohm summing
+  node and the cascode back to sp, and the loop latched although the DC solver found an operating point.
+  The loop now takes vcm as its reference, which carries gates only.
+
+Latch kickback
+  The latch threw about 0.3 V onto the summing node, against a 20 mV signal at 0.5% from the threshold. A
+  preamplifier, equal 0.2 pF MIM capacitors on both comparison nodes and a current-limited tail keep the
+  kick off it.
+
+Decisions that depended on the time step
+  A strobe edge under 1 ns let the latch decide inside one simulator step. A weak strobe driver and a 5 uA
+  switched tail make the decision independent of the step, checked down to 0.05 ns.
+
+Copy offset at ff
+  sp sits 0.14 V from vcm at ff. That changed the copy's VSD and moved the trip point by 0.13%, enough to
+  fail decisions at 0.2% from the threshold. Cascodes on both the regulated source and its copy removed it.
+
+DAC widths and monotonicity
+  Binary widths drawn as single devices of w = 1 to 16 missed their ratios through the narrow-width effect
+  (the NMOS LSB 22% low, the PMOS one 52% high), and the source lost monotonicity between codes 15 and 16.
+  Every trim device is now the same w = 2, l = 8 unit, repeated.
+
+Fixed source droop
+  A w = 40, l = 2 PMOS lost about 6% a volt and gave 6.83 uA with fn at vdd - 0.65 V. It is now w = 80, l = 4.
+
+Quantisation at the end of the range
+  The logic bench, which sweeps the untrimmed error from -39% to +43%, finds calibrated errors from -2.6% to
+  +1.5%. The plan's budget was +-2.1%. The extra 0.5% sits at +43%, where a step is 3% of a current that is
+  already 43% high. Nothing was changed, since the sum of the budget still has room under 15%.
+
+Bench measures in a control block
+  ngspice runs the analysis of a deck a second time after its control block in batch mode. With the logic
+  in the loop the second run found the co-simulation already used and hung. Every bench now ends its
+  control block with quit. Measures on expressions (par) made vectors that a save list dropped, so the
+  measures moved into the control block, on vectors made with let.

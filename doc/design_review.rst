@@ -65,3 +65,15 @@ that covers the case in this project, and says so plainly where that bench does 
      - 100 output units plus one separate sense unit in each array.
      - the netlist of sukha_out. The array bench of the drawn core, which measures the sense ratio, does not
        exist yet and is on the pending list.
+   * - S1
+     - A signal at the input during the search. With in 100 mV from vcm the 32 ohm load takes 3.1 mA, so
+       the mean of the PMOS and NMOS currents can't fall below 1.56 mA at any code. The comparator then
+       reads high on all five trials and the search ends at code 0, about 0.7 mA on a nominal part, which
+       holds until the next reset.
+     - risks iq_cal in use
+     - The pin rule now says that vcm and vmid must be settled before rst_n is released and that in must
+       stay at vcm until done. No circuit fix is built yet, so the case is still open.
+     - the row iq_cal_input (bench cal_input), on the pending list while it fails
+
+The second review of the plan (S1 above) was also done by reading the plan alone. The case was then
+simulated with the cal_input bench, which runs the whole start-up with 100 mV at the input until after done.
