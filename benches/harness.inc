@@ -26,7 +26,7 @@ rclk clkdrive clk 1k
 vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd})
 rrst rstdrive rst_n 1k
 
-xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 sukha_core
+xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done_in sukha_core
 ccmp cmp 0 10f
 
 * calibration logic in Icarus
@@ -43,3 +43,4 @@ rd3 trim3 d3 1k
 rd2 trim2 d2 1k
 rd1 trim1 d1 1k
 rd0 trim0 d0 1k
+rdone done done_in 1k

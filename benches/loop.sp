@@ -1,4 +1,4 @@
-Sukha-drive loop: trim search on the core, then loop gain into 32 ohm and 10 kohm, each with 100 pF
+Sukha-drive loop: trim search on the core, then loop gain into 32 ohm and 10 kohm, each with 100 pF, muted and not
 
 .include ../circuit/sukha_core.spice
 
@@ -26,14 +26,20 @@ rd2 d2drive d2 1k
 rd1 d1drive d1 1k
 rd0 d0drive d0 1k
 
+* done from the logic, low while the search runs
+.param calibrated=0
+vdone donedrive 0 {dvdd*calibrated}
+rdone donedrive done_in 1k
+
 * comparator clock, first falling edge at 1 us
 vclk clkdrive 0 PULSE(0 {dvdd} 0.5u 20n 20n 480n 1u)
 rclk clkdrive clk 1k
 
-* The core's leaves, with the injection source between the output and Rf.
-* Rf and the OTA gate are kohms against the output stage's few ohms.
+* The core's leaves, with the injection source between the output and the feedback block.
+* The mute's tap switch also meets the output through this source, so it breaks every path back to inn,
+* muted or not, and the block's kohms face the output stage's few ohms.
 xbias vdd 0 iref vbn vbnc vbp vbpc sukha_bias
-xfb in inn fb 0 sukha_fb
+xfb in inn fb vcm vdd 0 run sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 xout vdd 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
@@ -44,6 +50,7 @@ xlvl3 vdd dvdd 0 d3 t3 sukha_lvl
 xlvl2 vdd dvdd 0 d2 t2 sukha_lvl
 xlvl1 vdd dvdd 0 d1 t1 sukha_lvl
 xlvl0 vdd dvdd 0 d0 t0 sukha_lvl
+xlvldone vdd dvdd 0 done_in run sukha_lvl
 ccmp cmp 0 10f
 
 * ammeters in the output-stage supply pins
@@ -123,7 +130,8 @@ if decision0 gt $threshold
   alterparam b0=0
 end
 
-* calibrated point
+* calibrated point, input no longer muted
+alterparam calibrated=1
 reset
 op
 let iq_trim_ma = (i(vpo) + i(vno)) / 2 * 1e3
@@ -153,6 +161,34 @@ meas ac ugf_line_hz when loop_line_db=0 fall=1
 meas ac phase_line_deg find loop_line_deg at=ugf_line_hz
 let pm_line_deg = 180 + phase_line_deg
 print pm_line_deg
+
+* muted, as during the search
+alterparam calibrated=0
+reset
+alter rload 32
+op
+let vos_mute_mv = (v(out) - v(vmid)) * 1e3
+print vos_mute_mv
+ac dec 50 10 1g
+let loop_mute = -v(out) / v(fb)
+let loop_mute_db = db(loop_mute)
+let loop_mute_deg = 180 / pi * cph(loop_mute)
+meas ac ugf_mute_hz when loop_mute_db=0 fall=1
+meas ac phase_mute_deg find loop_mute_deg at=ugf_mute_hz
+let pm_mute_deg = 180 + phase_mute_deg
+print pm_mute_deg
+
+* muted, line load
+alter rload 10k
+op
+ac dec 50 10 1g
+let loop_mute_line = -v(out) / v(fb)
+let loop_mute_line_db = db(loop_mute_line)
+let loop_mute_line_deg = 180 / pi * cph(loop_mute_line)
+meas ac ugf_mute_line_hz when loop_mute_line_db=0 fall=1
+meas ac phase_mute_line_deg find loop_mute_line_deg at=ugf_mute_line_hz
+let pm_mute_line_deg = 180 + phase_mute_line_deg
+print pm_mute_line_deg
 quit
 .endc
 

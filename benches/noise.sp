@@ -34,7 +34,11 @@ rd0 d0drive d0 1k
 vclk clkdrive 0 0
 rclk clkdrive clk 1k
 
-xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 sukha_core
+* calibration done, so the input is not muted
+vdone donedrive 0 {dvdd}
+rdone donedrive done_in 1k
+
+xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done_in sukha_core
 ccmp cmp 0 10f
 
 .control

@@ -1,8 +1,8 @@
 * Sukha-drive core: one channel, leaves wired
 
-.subckt sukha_core vdd vddo dvdd vss vsso in vcm out iref clk cmp d4 d3 d2 d1 d0
+.subckt sukha_core vdd vddo dvdd vss vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done
 xbias vdd vss iref vbn vbnc vbp vbpc sukha_bias
-xfb in inn out vss sukha_fb
+xfb in inn out vcm vdd vss run sukha_fb
 xota vdd vss vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 xout vdd vss vddo vsso gp gn out rp fp rn fn sp sn sukha_out
 xicmp vdd dvdd vss vcm sp sn vbn clk cmp sukha_icmp
@@ -14,4 +14,7 @@ xlvl3 vdd dvdd vss d3 t3 sukha_lvl
 xlvl2 vdd dvdd vss d2 t2 sukha_lvl
 xlvl1 vdd dvdd vss d1 t1 sukha_lvl
 xlvl0 vdd dvdd vss d0 t0 sukha_lvl
+
+* input muted until done
+xlvldone vdd dvdd vss done run sukha_lvl
 .ends sukha_core

@@ -102,3 +102,25 @@ Bench measures in a control block
   in the loop the second run found the co-simulation already used and hung. Every bench now ends its
   control block with quit. Measures on expressions (par) made vectors that a save list dropped, so the
   measures moved into the control block, on vectors made with let.
+
+Input mute
+----------
+
+Shorting Rf lost the line-load margin
+  The first mute was a transmission gate across Rf, 200 ohm at ss, 3.0 V, -20 C. It held the output, but it
+  raised the feedback factor to about 1 and doubled the crossover to 21 to 26 MHz into 10 kohm || 100 pF,
+  where the margin fell to 38 degrees. A series resistor would have needed about 2 kohm, which lets the output
+  move 18 mV for 100 mV at the input. The mute now takes the input current off at a tap of Rin and ties inn
+  to vcm through one unit, which keeps 64 to 69 degrees.
+
+Injection at inn misread the loop
+  A series source at the OTA's inn input read 72.8 degrees into the line load at tt where the injection at
+  the output read 64.9, because the summing node's 5 kohm is not small against the input pair's gate. With
+  the unit to vcm it also leaves a path through the OTA's other input. The loop bench keeps the injection
+  between the output and the feedback network, which breaks every path in both modes and agreed with a
+  double injection within 0.6 degrees.
+
+Off-switch capacitance
+  A 40/80 gate on the summing node or the tap cost 1.1 to 1.5 degrees of line-load margin. The tap switch is
+  now 60/30, and the vcm switch is small and sits on the far side of its unit, which brings the cost to 0.5
+  to 0.8 degrees.

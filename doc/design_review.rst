@@ -71,9 +71,15 @@ that covers the case in this project, and says so plainly where that bench does 
        reads high on all five trials and the search ends at code 0, about 0.7 mA on a nominal part, which
        holds until the next reset.
      - risks iq_cal in use
-     - The pin rule now says that vcm and vmid must be settled before rst_n is released and that in must
-       stay at vcm until done. No circuit fix is built yet, so the case is still open.
-     - the row iq_cal_input (bench cal_input), on the pending list while it fails
+     - While done is low, sukha_fb mutes the input. A switch hands the input current from a tap of Rin
+       to the output before it reaches inn, and a second one ties inn to vcm through one resistor unit, so
+       the loop's feedback factor stays near 0.5 and its margins hold. 100 mV at the input then moves the
+       output by about 1 mV. The pin rule still asks for in at vcm until done, since a full-scale input
+       during the search costs up to about 7% of the current.
+     - the row iq_cal_input (bench cal_input) at every corner, and the rows pm_muted and pm_muted_line
+       of the loop bench
 
 The second review of the plan (S1 above) was also done by reading the plan alone. The case was then
 simulated with the cal_input bench, which runs the whole start-up with 100 mV at the input until after done.
+Before the mute it ended at code 0 and 0.73 mA at tt. The mute changes the feedback network, and it has
+not had a review of its own yet.

@@ -31,6 +31,31 @@ sky130A.
 
 RESULTS_TABLE
 
+## Benches
+
+Every bench is a plain ngspice deck run by signoff at the corners of the specification: tt (3.3 V, 27 C),
+ss_cold (ss, 3.0 V, -20 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 85 C, low), with the rows
+that the specification sets on mismatch and supply. The benches with the logic in the loop run the
+SystemVerilog of sukha_cal in Icarus through ngspice's d_cosim, behind ADC and DAC bridges with 20 ns edges
+and 1 kohm drivers.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| startup | the core and the logic from a 10 us ramp of both supplies, calibration, then idle at zero input | iq_ma, cal_cycles, idd_ma, vos_mv, code_end, sink_margin_mv, source_margin_mv |
+| cal_input | as startup, with 100 mV at the input until after done | iq_ma, code_end |
+| drive | calibration, then a 10 kHz sine of 1.6 Vpp at the output into 32 ohm || 100 pF | err_pct |
+| loop | untrimmed current at codes 0, 10 and 31, a trim search with the transistor comparator, then the loop gain into 32 ohm || 100 pF and 10 kohm || 100 pF, calibrated and muted | iq_code0_ma, iq_code10_ma, iq_code31_ma, iq_trim_ma, pm_deg, pm_line_deg, gain_3k_db, pm_mute_deg, pm_mute_line_deg |
+| noise | .noise at the nominal code, 20 Hz to 20 kHz, referred to the input | vn_uvrms |
+| icmp | sukha_bias and sukha_icmp, sense currents 0.5% above and then below the threshold | level_pct |
+| rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
+
+The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm, and vcm is fed from the
+same source through 1 kohm. iref is a 10 uA source with 100 Mohm beside it. The loop bench breaks the loop
+with a 0 V source between the output and the feedback network for its AC runs only. The drive figure err_pct is the largest
+deviation of out from the inverted input over one whole period, after the output offset is removed, as a
+percentage of 0.8 V. cal_cycles counts 1 us cycles from the start of the ramp to the point after done from
+which the quiescent current stays within 1% of its final value.
+
 ## Pins
 
 | Pin | Direction | Range | Use |
@@ -49,9 +74,12 @@ RESULTS_TABLE
 | trim[4:0] | output | dvdd level | trim code |
 
 The codec releases rst_n once both supplies are up, and calibration then runs by itself. The clock must run
-until done rises. vcm and vmid must be settled before rst_n is released, and in must stay at vcm until done.
-A signal at the input during the search adds load current to both sense units, so the search would end at
-too low a code. Reset returns the code to the nominal 01010 at once.
+until done rises. vcm and vmid must be settled before rst_n is released. Until done rises the input is
+muted: a switch hands the input current from a tap of Rin to the output, and inn is tied to vcm through one
+resistor unit, so a signal at the input can't add load current to the sense units. The mute holds the output
+within about 1 mV for 100 mV at the input, but a full-scale input during the search still moves the
+calibrated current by up to about 7%, so in should stay at vcm until done. Reset returns the code to the
+nominal 01010 at once, and mutes the input again.
 
 ## Layout of the repository
 
