@@ -29,7 +29,38 @@ sky130A.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the run of `signoff run signoff/sukha.toml` that `.ci/run` made in a clean
+clone on 2026-12-24. That run ended SIGNOFF OPEN, with 15 of 19 items passed and the four others on the
+pending list. Every transistor figure is from the schematic netlists, with estimated wire loads and no layout
+extracted. Worst is the worst value over the corners, supplies and mismatch samples that the row sets.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 1.045 mA (least 0.966) | ss_cold, 3.6 V, sample 4 | met, schematic |
+| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 85.6 deg | ff_hot | met, schematic |
+| cal_time, calibration time | at most 40 cycles | 29.6 cycles | tt, 3.6 V, sample 5 | met |
+| thd, THD at 1 kHz (model) | at most -60 dB | | | pending, no model yet |
+| thd_stretch (model) | at most -70 dB | | | stretch, no model yet |
+| noise, input-referred, 20 Hz to 20 kHz | at most 12 uVrms | 6.27 uVrms | ff_hot | met |
+| idle, supply current at typical | at most 3 mA | 1.35 mA | tt | met |
+| model_iq, model against transistors | at most 5% | | | pending, no model yet |
+| offset, output offset untrimmed | reported | -1.38 to 4.35 mV | every corner, 30 samples | reported |
+| drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.34% | tt | met |
+| drive, the same at every corner | at most 2% | 0.39% | ff_hot | met |
+| logic_bench, failed checks (Icarus) | 0 | 0 | | met |
+| logic_reset, unknown outputs (Icarus) | 0 | 0 | | met |
+| flow_slack, flow_drc (OpenROAD) | | | | pending, no flow yet |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| icmp, comparator level at 0.5% from the threshold | at least 90% of dvdd | 99.999% | ff_hot |
+| iq_cal_input, current after a search with 100 mV at the input | 0.85 to 1.15 mA | 1.024 mA | ss_cold |
+| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 59.0 deg | ff_hot |
+| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 87.5 deg | ff_hot |
+| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 64.0 deg | ff_hot |
+| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.7 dB | ff_hot |
 
 ## Benches
 
