@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note records something that did not work while the first cut was designed, what caused it and what
-changed. The figures come from hand runs of scratch decks at the corner named, unless a note names a
-sign-off run.
+changed. Its figures come from the runs made while designing: plain ngspice runs of scratch decks of the
+block, or `signoff sim` of one bench, at the corner that the note names (tt where it names none). They were
+not repeated after the change that each note describes, except where the note gives a figure after it.
 
 Signal path
 -----------

@@ -81,5 +81,6 @@ that covers the case in this project, and says so plainly where that bench does 
 
 The second review of the plan (S1 above) was also done by reading the plan alone. The case was then
 simulated with the cal_input bench, which runs the whole start-up with 100 mV at the input until after done.
-Before the mute it ended at code 0 and 0.73 mA at tt. The mute changes the feedback network, and it has
+Before the mute, `signoff sim` of that bench at tt ended the search at code 0 and 0.73 mA. The sign-off
+run named in the README gives the figures with the mute. The mute changes the feedback network, and it has
 not had a review of its own yet.
