@@ -2,8 +2,8 @@ Sukha-drive start-up with 100 mV at the input during the search, then idle at ze
 
 .include ../circuit/sukha_core.spice
 
-* codec output 100 mV off mid-supply until 32 us, after done
-bsource insource 0 V = v(vmid) + (time < 32u ? 0.1 : 0)
+* codec output 100 mV off mid-supply, falling back over 1 us from 32 us, after done
+bsource insource 0 V = v(vmid) + 0.1 * max(0, min(1, (33u - time) / 1u))
 rsource insource in 100
 
 .include harness.inc

@@ -62,6 +62,9 @@ The project's own rows, from the same run:
 | pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 64.0 deg | ff_hot |
 | loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.7 dB | ff_hot |
 
+After that run the input of the cal_input bench was given a 1 us edge in place of a step. `signoff sim` of
+that bench at tt then gave 1.017 mA, the same as before, and the other corners were not run again.
+
 ## Benches
 
 Every bench is a plain ngspice deck run by signoff at the corners of the specification: tt (3.3 V, 27 C),
@@ -81,7 +84,8 @@ and 1 kohm drivers.
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
 
 The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm, and vcm is fed from the
-same source through 1 kohm. iref is a 10 uA source with 100 Mohm beside it. The loop bench breaks the loop
+same source through 1 kohm. iref is a 10 uA source with 100 Mohm beside it. The noise bench drives the input with no source
+resistance, so that only the driver's own noise is referred to it. The loop bench breaks the loop
 with a 0 V source between the output and the feedback network for its AC runs only. The drive figure err_pct is the largest
 deviation of out from the inverted input over one whole period, after the output offset is removed, as a
 percentage of 0.8 V. cal_cycles counts 1 us cycles from the start of the ramp to the point after done from
