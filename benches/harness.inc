@@ -13,7 +13,8 @@ emid vmid 0 vdd 0 0.5
 rreturn ret vmid 0.1
 rload out ret 32
 cload out ret 100p
-rvcm vmid vcm 1k
+* vcm from the codec's 2 x 50 kohm divider, settled, with no capacitor
+rvcm vmid vcm 25k
 
 * reference current
 iiref vdd iref 10u

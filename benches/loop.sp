@@ -6,7 +6,9 @@ Sukha-drive loop: trim search on the core, then loop gain into 32 ohm and 10 koh
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vmid vmid 0 {vdd/2}
-rvcm vmid vcm 1k
+* vcm from the codec's 2 x 50 kohm divider, decoupled as on a board
+rvcm vmid vcm 25k
+cvcm vcm 0 1u
 iiref vdd iref 10u
 rrefpar vdd iref 100meg
 rsource vmid in 100
@@ -39,10 +41,10 @@ rclk clkdrive clk 1k
 * The mute's tap switch also meets the output through this source, so it breaks every path back to inn,
 * muted or not, and the block's kohms face the output stage's few ohms.
 xbias vdd 0 iref vbn vbnc vbp vbpc sukha_bias
-xfb in inn fb vcm vdd 0 run sukha_fb
+xfb in inn fb vdd 0 run sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-xout vdd 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
 xicmp vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
 xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
 xlvl4 vdd dvdd 0 d4 t4 sukha_lvl
@@ -53,91 +55,87 @@ xlvl0 vdd dvdd 0 d0 t0 sukha_lvl
 xlvldone vdd dvdd 0 done_in run sukha_lvl
 ccmp cmp 0 10f
 
-* ammeters in the output-stage supply pins
-vpo vdd vddo 0
-vno vsso 0 0
+* ammeters in the output-stage supply pins, and the board's array supply path
+.param rsupply=1m
+vpo vdd pdrop 0
+rpo pdrop vddo {rsupply}
+vno ndrop 0 0
+rno vsso ndrop {rsupply}
 
 .control
 
+* Currents of the sense units and the replica stacks, which also flow in vddo and vsso.
+* The quiescent current is the mean of the two 100-unit array currents, so they are taken off.
+set sense = "@m.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]"
+set replica_p = "@m.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]"
+set replica_n = "@m.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]"
+
 * untrimmed current at codes 0, 10 and 31
-alterparam b4=0
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-reset
-op
-let iq_code0_ma = (i(vpo) + i(vno)) / 2 * 1e3
-print iq_code0_ma
-alterparam b3=1
-alterparam b1=1
-reset
-op
-let iq_code10_ma = (i(vpo) + i(vno)) / 2 * 1e3
-print iq_code10_ma
-alterparam b4=1
-alterparam b3=1
-alterparam b2=1
-alterparam b1=1
-alterparam b0=1
-reset
-op
-let iq_code31_ma = (i(vpo) + i(vno)) / 2 * 1e3
-print iq_code31_ma
-
-* trim search: each trial latched by the transistor comparator on a falling clock edge
-alterparam b4=1
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-reset
-tran 10n 1.2u
-meas tran decision4 find v(cmp) at=1.2u
-* each analysis is a plot of its own, so the threshold is kept as a variable
-meas tran supply find v(dvdd) at=1.2u
-let half = supply / 2
-set threshold = $&half
-if decision4 gt $threshold
-  alterparam b4=0
-end
-alterparam b3=1
-reset
-tran 10n 1.2u
-meas tran decision3 find v(cmp) at=1.2u
-if decision3 gt $threshold
-  alterparam b3=0
-end
-alterparam b2=1
-reset
-tran 10n 1.2u
-meas tran decision2 find v(cmp) at=1.2u
-if decision2 gt $threshold
-  alterparam b2=0
-end
-alterparam b1=1
-reset
-tran 10n 1.2u
-meas tran decision1 find v(cmp) at=1.2u
-if decision1 gt $threshold
-  alterparam b1=0
-end
-alterparam b0=1
-reset
-tran 10n 1.2u
-meas tran decision0 find v(cmp) at=1.2u
-if decision0 gt $threshold
-  alterparam b0=0
+foreach code 0 10 31
+  foreach bit 4 3 2 1 0
+    alterparam b$bit=0
+  end
+  if $code eq 10
+    alterparam b3=1
+    alterparam b1=1
+  end
+  if $code eq 31
+    foreach bit 4 3 2 1 0
+      alterparam b$bit=1
+    end
+  end
+  reset
+  op
+  let iq_code{$code}_ma = (i(vpo) + i(vno) - ($sense) - ($replica_p) - ($replica_n)) / 2 * 1e3
+  let value = iq_code{$code}_ma
+  set iq_code_$code = "$&value"
 end
 
-* calibrated point, input no longer muted
-alterparam calibrated=1
-reset
-op
-let iq_trim_ma = (i(vpo) + i(vno)) / 2 * 1e3
-let code_trim = 16 * (v(d4) gt $threshold) + 8 * (v(d3) gt $threshold) + 4 * (v(d2) gt $threshold) + 2 * (v(d1) gt $threshold) + (v(d0) gt $threshold)
+* Trim search, each trial latched by the transistor comparator on a falling clock edge.
+* It runs first with 1 ohm in each array supply path and then without, which leaves the
+* calibrated point for the loop gain.
+foreach path 1 1m
+  alterparam rsupply=$path
+  alterparam calibrated=0
+  foreach bit 4 3 2 1 0
+    alterparam b$bit=0
+  end
+  foreach bit 4 3 2 1 0
+    alterparam b$bit=1
+    reset
+    tran 10n 1.2u
+    meas tran decision find v(cmp) at=1.2u
+    meas tran supply find v(dvdd) at=1.2u
+    let half = supply / 2
+    set threshold = $&half
+    if decision gt $threshold
+      alterparam b$bit=0
+    end
+  end
+
+  * calibrated point, input no longer muted
+  alterparam calibrated=1
+  reset
+  op
+  let iq_trim_ma = (i(vpo) + i(vno) - ($sense) - ($replica_p) - ($replica_n)) / 2 * 1e3
+  let code_trim = 16 * (v(d4) gt $threshold) + 8 * (v(d3) gt $threshold) + 4 * (v(d2) gt $threshold) + 2 * (v(d1) gt $threshold) + (v(d0) gt $threshold)
+  set iq_trim_$path = "$&iq_trim_ma"
+  set code_trim_$path = "$&code_trim"
+end
+let iq_code0_ma = $iq_code_0
+let iq_code10_ma = $iq_code_10
+let iq_code31_ma = $iq_code_31
+let iq_trim_ma = $iq_trim_1m
+let code_trim = $code_trim_1m
+let iq_trim_supply_ma = $iq_trim_1
+let code_trim_supply = $code_trim_1
+let supply_shift_pct = 100 * abs(iq_trim_supply_ma / iq_trim_ma - 1)
 let vos_mv = (v(out) - v(vmid)) * 1e3
-print iq_trim_ma code_trim vos_mv
+* the mute's hold capacitor must follow inn while it is open, or a later mute kicks the output
+let hold_mv = abs(v(xfb.hold) - v(inn)) * 1e3
+print hold_mv
+print iq_code0_ma iq_code10_ma iq_code31_ma
+print iq_trim_ma code_trim iq_trim_supply_ma code_trim_supply supply_shift_pct vos_mv
 
 * loop gain T = -v(out)/v(fb), 32 ohm || 100 pF
 ac dec 50 10 1g
@@ -189,6 +187,34 @@ meas ac ugf_mute_line_hz when loop_mute_line_db=0 fall=1
 meas ac phase_mute_line_deg find loop_mute_line_deg at=ugf_mute_line_hz
 let pm_mute_line_deg = 180 + phase_mute_line_deg
 print pm_mute_line_deg
+
+* vcm with no board capacitor, line load, muted and calibrated
+alter cvcm 1f
+op
+ac dec 50 10 1g
+let loop_bare_mute = -v(out) / v(fb)
+let loop_bare_mute_db = db(loop_bare_mute)
+let loop_bare_mute_deg = 180 / pi * cph(loop_bare_mute)
+meas ac ugf_bare_mute_hz when loop_bare_mute_db=0 fall=1
+meas ac phase_bare_mute_deg find loop_bare_mute_deg at=ugf_bare_mute_hz
+let pm_bare_mute = 180 + phase_bare_mute_deg
+set pm_bare_mute = "$&pm_bare_mute"
+alterparam calibrated=1
+reset
+alter cvcm 1f
+alter rload 10k
+op
+ac dec 50 10 1g
+let loop_bare = -v(out) / v(fb)
+let loop_bare_db = db(loop_bare)
+let loop_bare_deg = 180 / pi * cph(loop_bare)
+meas ac ugf_bare_hz when loop_bare_db=0 fall=1
+meas ac phase_bare_deg find loop_bare_deg at=ugf_bare_hz
+let pm_vcm_bare_deg = 180 + phase_bare_deg
+if pm_vcm_bare_deg gt $pm_bare_mute
+  let pm_vcm_bare_deg = $pm_bare_mute
+end
+print pm_vcm_bare_deg
 quit
 .endc
 

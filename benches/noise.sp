@@ -9,7 +9,9 @@ Sukha-drive input-referred noise at the nominal code, 20 Hz to 20 kHz
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vmid vmid 0 {vdd/2}
-rvcm vmid vcm 1k
+* vcm from the codec's 2 x 50 kohm divider, decoupled as on a board
+rvcm vmid vcm 25k
+cvcm vcm 0 1u
 iiref vdd iref 10u
 rrefpar vdd iref 100meg
 rload out vmid 32
@@ -43,8 +45,6 @@ ccmp cmp 0 10f
 
 .control
 op
-let iq_ma = (i(vpo) + i(vno)) / 2 * 1e3
-print iq_ma
 noise v(out) vin dec 50 20 20k
 setplot noise2
 let vn_uvrms = inoise_total * 1e6

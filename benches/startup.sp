@@ -11,6 +11,15 @@ rsource vmid in 100
 .save v(xdut.fp) v(xdut.fn)
 .save @m.xdut.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 .save @m.xdut.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+* sense units and replica stacks, which share the array supply pins
+.save @m.xdut.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
 .tran 10n 45u
 
 .control
@@ -18,8 +27,14 @@ set wr_singlescale
 set wr_vecnames
 run
 
+* Mean of the two 100-unit array currents. The sense units and the replica stacks sit on the
+* same supply pins, so their currents, taken from the comparator's and the DAC's devices, come off.
+let sense = @m.xdut.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]
+let replica_p = @m.xdut.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
+let replica_n = @m.xdut.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
+let iq = (i(vpo) + i(vno) - sense - replica_p - replica_n) / 2
+
 * idle window after calibration
-let iq = (i(vpo) + i(vno)) / 2
 let done = v(done)
 let offset = v(out) - v(vmid)
 let code = 16 * (v(trim4) gt v(dvdd) / 2) + 8 * (v(trim3) gt v(dvdd) / 2) + 4 * (v(trim2) gt v(dvdd) / 2) + 2 * (v(trim1) gt v(dvdd) / 2) + (v(trim0) gt v(dvdd) / 2)
@@ -37,7 +52,7 @@ let vos_mv = vos_v * 1e3
 let sink_margin_mv = sink_v * 1e3
 let source_margin_mv = source_v * 1e3
 print iq_ma idd_ma vos_mv code_end sink_margin_mv source_margin_mv
-wrdata startup.dat iq done
+wrdata startup.dat iq done offset
 
 * one analysis only: a second one would reload the logic with no ports
 quit

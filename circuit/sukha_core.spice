@@ -2,9 +2,9 @@
 
 .subckt sukha_core vdd vddo dvdd vss vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done
 xbias vdd vss iref vbn vbnc vbp vbpc sukha_bias
-xfb in inn out vcm vdd vss run sukha_fb
+xfb in inn out vdd vss run sukha_fb
 xota vdd vss vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-xout vdd vss vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+xout vss vddo vsso gp gn out rp fp rn fn sp sn sukha_out
 xicmp vdd dvdd vss vcm sp sn vbn clk cmp sukha_icmp
 xdac vdd vss vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
 

@@ -46,4 +46,10 @@ Xccn out ccn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 Xrzp ccp gp vss sky130_fd_pr__res_high_po w=1 l=6
 Xrzn ccn gn vss sky130_fd_pr__res_high_po w=1 l=6
 
+* vcm filter
+* 10 pF. Through an undecoupled 25 kohm vcm source the input pair's gate capacitance lost up to
+* 14 degrees of line-load margin at ff, 85 C, so the reference is held locally at high frequency.
+Xcvcm1 inp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Xcvcm2 inp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 .ends sukha_ota

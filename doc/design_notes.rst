@@ -125,3 +125,34 @@ Off-switch capacitance
   A 40/80 gate on the summing node or the tap cost 1.1 to 1.5 degrees of line-load margin. The tap switch is
   now 60/30, and the vcm switch is small and sits on the far side of its unit, which brings the cost to 0.5
   to 0.8 degrees.
+
+Review repairs
+--------------
+
+Replica units on the array supply
+  Moving only the sense units onto vddo and vsso would still leave the replica stacks on vdd. A drop in the
+  array supply path then lowers the arrays' VSG against the replica's by the drop, about 2% of the
+  untrimmed current for 1 mV, and the search can only take that back in 3% steps. The replica output copies
+  sit on vddo and vsso too, so the drop moves the array, its sense unit and its replica alike. The loop bench
+  at tt gives 0.019% between searches with and without 1 ohm in each path.
+
+Mute hold capacitor
+  With the mute tied to a capacitor in place of vcm, 20 pF and the first cut's small switch (about 1 to
+  2 kohm) left the muted line-load margin at 60.8 degrees at tt, because the doublet sat near 2 to 3 MHz
+  and the switch raised the feedback factor. A 16/0.5 and 8/0.5 switch and 40 pF put the doublet near
+  1 MHz and gave 66.1 degrees.
+
+Hold capacitor left floating
+  Once done rises the hold switch opens, and an operating point at ff_hot put hold 1.45 V from inn, where
+  junction leakage takes it. A later reset would then mute into a volt of error. A 200 kohm keeper from the
+  switch's far side to hold keeps it within microvolts of inn.
+
+Undecoupled vcm
+  With vcm fed through 25 kohm and no capacitor, the input pair's gate capacitance against the source cost
+  the line-load margin 14 degrees at ff_hot (46.0, and 41.5 muted). A 10 pF MIM capacitor on the OTA's vcm
+  input holds the reference at high frequency and gives 62.6 and 61.3 degrees there. The figures are from
+  `signoff sim` of the loop bench at ff_hot on a copy with the board capacitor removed.
+
+Device currents in control-block functions
+  An ngspice `define` function whose body names device currents (@m...[id]) returned 0 without a warning.
+  The loop bench keeps those sums in string variables and substitutes them into each `let`.

@@ -81,6 +81,133 @@ that covers the case in this project, and says so plainly where that bench does 
 
 The second review of the plan (S1 above) was also done by reading the plan alone. The case was then
 simulated with the cal_input bench, which runs the whole start-up with 100 mV at the input until after done.
-Before the mute, `signoff sim` of that bench at tt ended the search at code 0 and 0.73 mA. The sign-off
-run named in the README gives the figures with the mute. The mute changes the feedback network, and it has
-not had a review of its own yet.
+Before the mute, `signoff sim` of that bench at tt ended the search at code 0 and 0.73 mA.
+
+Review of the first cut
+-----------------------
+
+The first cut was read by one reviewer who had the specification, the plan and the project, and who
+simulated the cases below on a copy of it. Each row gives the fix made here and the bench or test that now
+covers it. The figures in the last column come from `signoff sim` of that bench at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - While muted, the unit from inn to the vcm pin carried Vos over about 4 kohm. A codec's VMID divider
+       (25 kohm) then moved vcm, the output sat 12 to 16 Vos from vmid during the search, and the load
+       current biased the trim: the calibrated current moved by +2.9% to -10.9% over 8 seeds at tt.
+     - risks iq_cal in use
+     - The mute now ties inn through its unit and the hold switch to a 40 pF MIM capacitor (node hold),
+       not to vcm. vcm reaches MOS gates only, so it carries no DC current in either mode. While muted the
+       feedback factor is 1 at DC and about 0.6 above 1 MHz. This changed the mute's topology, so it had
+       the review of its own below.
+     - startup and cal_input feed vcm through 25 kohm with no capacitor; rows iq_cal, cal_time and
+       iq_cal_input at every corner, supply and seed (tt 0.955 to 1.046 mA, ss_cold 0.954 to 1.002 mA,
+       ff_hot 0.960 to 1.005 mA); rows pm_muted and pm_muted_line of the loop bench
+   * - M2
+     - The arrays sat on vddo and vsso but the sense units on vdd and vss. With 1 ohm in each array supply
+       path the calibrated current fell 1.4% to 1.8%, which the search can't see.
+     - risks iq_cal, blocks a matched layout
+     - The sense units and also the replica output copies now sit on vddo and vsso, in the array's well. With
+       the replica left on vdd, a drop would still move the untrimmed current by about 2%, which the search
+       can only take back in 3% steps. sukha_out has no vdd pin left. The benches take the quiescent
+       current as the mean of the two 100-unit array currents: the supply pin currents less the sense and
+       replica currents, read from the comparator's and the DAC's devices.
+     - row supply_path of the loop bench: a trim search with 1 ohm in each array supply path and one
+       without, at most 0.3% apart (tt 0.019%)
+   * - M3
+     - The loop bench fed vcm through 1 kohm with no capacitor, which set the muted feedback factor through
+       the old tie to vcm.
+     - minor margin
+     - The loop and noise benches feed vcm through 25 kohm with 1 uF, as a codec's VMID pin. With M1 fixed
+       the mute no longer reaches vcm, so its margins no longer depend on it.
+     - rows pm_muted, pm_muted_line and noise
+   * - D1
+     - Start-up pop. While vdd passes about 1.2 to 2.1 V the output stage is on with no loop headroom and
+       out leaves vmid by up to 0.5 V.
+     - audible pop, no row
+     - Measured, not fixed. The plan's standby mode is later work.
+     - startup prints pop_mv, the largest abs(out - vmid) from the start of the ramp to 5 us after done;
+       reported row pop (tt 413 to 436 mV, ss_cold 400 to 478 mV, ff_hot 247 to 310 mV)
+   * - D2
+     - The loop in sukha_icmp that holds sn at vcm had no stability figure.
+     - unshown stability
+     - A loop-gain bench, sn_loop. It opens the loop at the error amplifier's gate on a copy of the block's
+       netlist and takes the loop gain by Tian's double injection, with the sense units stood in by
+       transistors of their own size at 10 uA.
+     - row sn_loop_pm, at least 45 degrees at every corner (tt 70.2, ss_cold 74.4, ff_hot 66.4); the
+       planted fault sn_miller_small
+   * - D3
+     - benches/cosim_example.sp was run by no configuration.
+     - dead file
+     - Removed.
+     - none needed
+   * - D4
+     - The final current was the mean of the last 5% of the record, so a long record put the search into
+       that window.
+     - fragile measurement
+     - measure.py takes the final value over 10 to 14 us after done and fails when that window is not
+       inside the record.
+     - unit tests on a 2 ms record (test_settle_time_on_a_long_record, test_startup_from_a_long_record)
+
+Review of the mute and supply-pin change
+----------------------------------------
+
+The fixes of M1 and M2 change the mute's topology and the pins of sukha_out. One reviewer with no part in
+the design was given the specification, the plan and a description of the change, and worked cases through
+it by hand, with no simulation. The figures in the first column are the reviewer's hand figures. The last
+column names the run or row that was then made here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - After done the hold switch is open and nothing drives hold but junction leakage. At 85 C that walks
+       40 pF to a rail within minutes. A reset that mutes again then pulls about 0.5 mA through the unit,
+       the output clips for about 40 ns and settles over 0.1 us, a pop of 0.8 to 1.3 V.
+     - minor, no row
+     - A 200 kohm keeper from the switch's far side to hold, so hold follows inn while the switch is open.
+       Without it an operating point at ff_hot puts hold 1.45 V from inn.
+     - row hold_track of the loop bench, the distance of hold from inn after calibration, at most 10 mV
+       (tt 0.5 nV). No bench yet resets a calibrated driver.
+   * - C2
+     - vcm fed through 25 kohm with no capacitor. The input pair's gate capacitance against that source
+       adds a pole near the crossover and costs up to 20 degrees. The source's noise adds about 5.7 uVrms.
+     - risks pm and noise in use
+     - A 10 pF MIM capacitor on the OTA's vcm input. A loop run at ff_hot with no board capacitor gave 46.0
+       degrees (line load) and 41.5 (line load, muted) without it, and 62.6 and 61.3 with it. The noise
+       with no board capacitor was 8.1 uVrms at tt and 8.8 at ff_hot.
+     - row pm_vcm_bare of the loop bench, the least line-load margin with vcm through 25 kohm and no
+       capacitor (tt 68.0 deg); noise row with 1 uF
+   * - C3
+     - While muted the DC feedback factor is 1, so the output sits Vos from vcm during the search and 2 Vos
+       after done. The class-AB mean rises by about 3k (Vos / 64 mV) squared at unmute, 0.9% at 5 mV.
+     - minor margin
+     - None. The quiescent current is measured after done, unmuted, so the rows see the shift.
+     - rows iq_cal and iq_cal_input over the mismatch seeds
+   * - C4
+     - The plan's quantisation line (+-2.1%) is understated at the ends of the range: -2.8% to +1.5% at
+       an untrimmed error of +43%.
+     - minor margin
+     - None. The logic bench's sweep finds -2.6% to +1.5%, and the total stays under 15%.
+     - logic bench (row logic_bench)
+   * - C5
+     - The plan still gives sukha_out a vdd pin and lets the replica keep its source on vdd. Guard rings
+       and dummies need a net once vdd is gone.
+     - minor
+     - The project's pin table and netlists follow the change. The dummies sit on the array supply, the
+       n-well of the PMOS array on vddo and the substrate ring on vss.
+     - DRC and LVS of sukha_out (signoff/sukha_out.toml)

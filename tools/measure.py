@@ -40,21 +40,28 @@ def column(table, name):
     return table[name]
 
 
-def settle_time(time, value, start, tolerance):
+def settle_time(time, value, start, tolerance, window):
     """The time after start from which value stays within tolerance (a fraction) of its final value.
 
-    The final value is the mean of the last 5% of the record, so a short ripple at the end
-    does not move it."""
-    tail = time >= time[-1] - 0.05 * (time[-1] - time[0])
-    final = float(np.mean(value[tail]))
+    The final value is the mean over window (a pair of times), which must lie inside the record and
+    after start, so neither a short ripple nor the length of the record moves it."""
+    window_start, window_stop = window
+    if not start <= window_start < window_stop <= time[-1]:
+        raise MeasureError(f"the window {window_start:g} to {window_stop:g} s is not inside the record "
+                           f"after {start:g} s, which ends at {time[-1]:g} s")
+    inside = (time >= window_start) & (time <= window_stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the window holds fewer than two points")
+    final = float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
     if final == 0:
         raise MeasureError("the final value is zero, so a relative band has no width")
-    outside = np.nonzero((time >= start) & (np.abs(value - final) > tolerance * abs(final)))[0]
+    outside = np.nonzero((time >= start) & (time <= window_stop)
+                         & (np.abs(value - final) > tolerance * abs(final)))[0]
     if len(outside) == 0:
         return float(start)
     last = outside[-1]
-    if last >= len(time) - 1 or time[last + 1] >= time[tail][0]:
-        raise MeasureError("the value has not settled before the end of the record")
+    if last + 1 >= len(time) or time[last + 1] >= window_start:
+        raise MeasureError("the value has not settled before the window of its final value")
 
     # crossing into the band, interpolated
     edge = final + math.copysign(tolerance * abs(final), value[last] - final)
@@ -87,15 +94,32 @@ def tracking_error_pct(time, out, ideal, period, start, full_scale):
     return float(np.max(np.abs(deviation - offset)) / full_scale * 100)
 
 
+def largest_excursion(time, value, stop):
+    """The largest absolute value from the start of the record up to stop."""
+    if stop > time[-1]:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before {stop:g} s")
+    return float(np.max(np.abs(value[time <= stop])))
+
+
+# Calibrated current is taken 10 to 14 us after done, where the search has long ended
+FINAL_WINDOW = (10e-6, 14e-6)
+POP_AFTER_DONE = 5e-6
+
+
 def startup(folder):
-    """cal_cycles: clock cycles of 1 us from the ramp's start to a quiescent current settled within 1% after done."""
+    """cal_cycles: clock cycles of 1 us from the ramp's start to a quiescent current settled within 1% after done.
+    pop_mv: the largest distance of out from vmid from the ramp's start to 5 us after done."""
     table = read_table(os.path.join(folder, "startup.dat"))
     time, iq, done = column(table, "time"), column(table, "iq"), column(table, "done")
+    offset = column(table, "offset")
     dvdd = float(np.max(done))
     if dvdd < 1.0:
         raise MeasureError("done never rises")
     done_at = first_rise(time, done, dvdd / 2)
-    return {"done_cycles": done_at / 1e-6, "cal_cycles": settle_time(time, iq, done_at, 0.01) / 1e-6}
+    window = (done_at + FINAL_WINDOW[0], done_at + FINAL_WINDOW[1])
+    return {"done_cycles": done_at / 1e-6,
+            "cal_cycles": settle_time(time, iq, done_at, 0.01, window) / 1e-6,
+            "pop_mv": largest_excursion(time, offset, done_at + POP_AFTER_DONE) * 1e3}
 
 
 def drive(folder, period=100e-6, start=None, full_scale=0.8):
