@@ -8,7 +8,7 @@ BUILD := build/rtl
 CAL_SOURCES := rtl/sukha_cal.sv
 BENCH_SOURCES := rtl/tb/sukha_cal_tb.sv
 
-.PHONY: all rtl rtl-test setup unit main signoff test clean
+.PHONY: all rtl rtl-test setup unit main signoff test clean crossings
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -52,7 +52,7 @@ main: rtl
 	signoff sim signoff/sukha.toml drive --corner tt
 
 # Every configuration, whole
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
@@ -62,3 +62,41 @@ signoff: rtl
 test: rtl unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Shortest bench of each block at the crossings of the ranges, outside CI; logs in build/crossings
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := icmp sn_loop loop noise startup
+
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        echo "== $$bench at $$corner"; \
+	        signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	            > build/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+	        grep -E "^$$bench $$corner|^row" build/crossings/$$bench.$$corner.log; \
+	    done; \
+	    echo "== array at $$corner"; \
+	    signoff sim signoff/crossings/crossings_out.toml array --corner $$corner --samples 0 \
+	        > build/crossings/array.$$corner.log 2>&1 || exit 1; \
+	    grep -E "^array $$corner|^row" build/crossings/array.$$corner.log; \
+	done
+
+# Drawn output core. The GDS is removed first, so that a script that stops on
+# an error leaves no stale layout behind for signoff to judge.
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/sukha_out.gds
+
+.PHONY: layout layout-plot
+
+layout:
+	mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sukha_out.tcl < /dev/null > build/layout/sukha_out.log 2>&1
+	@test -s $(LAYOUT_GDS) || { tail -20 build/layout/sukha_out.log; echo "layout: $(LAYOUT_GDS) was not written"; exit 1; }
+
+# Picture of the drawn core for the documents, not part of make test
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/sukha_out_layout.png

@@ -9,8 +9,10 @@ output.
 The quiescent current of the output arrays is set by replica stacks, so it holds against supply changes.
 Mismatch between the replica and the arrays still moves it, so at start-up the driver measures it with 1:100
 sense units in both arrays, compares their mean with the 10 uA reference, and trims the replica current with
-a 5-bit successive-approximation search. Every device is a 5 V g5v0d10v5 transistor or a kit passive of
-sky130A.
+a 5-bit successive-approximation search. The sense units and the replica units share their array's supply
+pin and well, so a drop in the board's array supply path moves all three alike. Every device is a 5 V
+g5v0d10v5 transistor or a kit passive of sky130A. The output core sukha_out is drawn in Magic and is
+simulated from its extracted netlist.
 
 ```
               Rf 10k
@@ -75,16 +77,21 @@ and 1 kohm drivers.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| startup | the core and the logic from a 10 us ramp of both supplies, calibration, then idle at zero input | iq_ma, cal_cycles, idd_ma, vos_mv, code_end, sink_margin_mv, source_margin_mv |
+| startup | the core and the logic from a 10 us ramp of both supplies, calibration, then idle at zero input | iq_ma, cal_cycles, idd_ma, vos_mv, pop_mv, code_end, sink_margin_mv, source_margin_mv |
 | cal_input | as startup, with 100 mV at the input until after done | iq_ma, code_end |
 | drive | calibration, then a 10 kHz sine of 1.6 Vpp at the output into 32 ohm || 100 pF | err_pct |
-| loop | untrimmed current at codes 0, 10 and 31, a trim search with the transistor comparator, then the loop gain into 32 ohm || 100 pF and 10 kohm || 100 pF, calibrated and muted | iq_code0_ma, iq_code10_ma, iq_code31_ma, iq_trim_ma, pm_deg, pm_line_deg, gain_3k_db, pm_mute_deg, pm_mute_line_deg |
+| loop | untrimmed current at codes 0, 10 and 31, trim searches with the transistor comparator with and without 1 ohm in each array supply path, then the loop gain into 32 ohm \|\| 100 pF and 10 kohm \|\| 100 pF, calibrated and muted, and into the line load with vcm undecoupled | iq_code0_ma, iq_code10_ma, iq_code31_ma, iq_trim_ma, supply_shift_pct, hold_mv, pm_deg, pm_line_deg, gain_3k_db, pm_mute_deg, pm_mute_line_deg, pm_vcm_bare_deg |
 | noise | .noise at the nominal code, 20 Hz to 20 kHz, referred to the input | vn_uvrms |
 | icmp | sukha_bias and sukha_icmp, sense currents 0.5% above and then below the threshold | level_pct |
+| sn_loop | sukha_bias and sukha_icmp with sense units at 10 uA, the sn regulation loop opened at its amplifier's gate on a copy of the netlist, loop gain by Tian's double injection | pm_deg, ugf_mhz, dc_gain_db |
+| array (signoff/sukha_out.toml) | sukha_out alone at its quiescent point, fed as the DAC and the OTA feed it | p_ratio_err_pct, n_ratio_err_pct |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
 
-The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm, and vcm is fed from the
-same source through 1 kohm. iref is a 10 uA source with 100 Mohm beside it. The noise bench drives the input with no source
+The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm. vcm is fed from the same
+source through 25 kohm, a codec's 2 x 50 kohm VMID divider, with no capacitor in the benches that calibrate
+and with 1 uF in the loop and noise benches. The quiescent current is the mean of the two 100-unit array
+currents: the array supply pin currents less the sense and replica currents, which the benches read from
+the comparator's and the DAC's devices. iref is a 10 uA source with 100 Mohm beside it. The noise bench drives the input with no source
 resistance, so that only the driver's own noise is referred to it. The loop bench breaks the loop
 with a 0 V source between the output and the feedback network for its AC runs only. The drive figure err_pct is the largest
 deviation of out from the inverted input over one whole period, after the output offset is removed, as a
@@ -96,11 +103,11 @@ which the quiescent current stays within 1% of its final value.
 | Pin | Direction | Range | Use |
 |---|---|---|---|
 | vdd | supply | 3.0 to 3.6 V | analog supply |
-| vddo, vsso | supply | vdd, 0 V | output-array supply and return, tied to vdd and vss on the board |
+| vddo, vsso | supply | vdd, 0 V | supply and return of the output arrays, their sense units and replica units, tied to vdd and vss on the board |
 | dvdd | supply | 1.62 to 1.95 V | logic supply, also the comparator latch |
 | vss | supply | 0 V | ground |
 | in | input | vcm +- 0.8 V | audio input |
-| vcm | input | vdd/2 | reference, no load current |
+| vcm | input | vdd/2 | reference from a source of up to 25 kohm, decoupled by the codec; carries no current in either mode |
 | out | output | vcm +- 0.8 V | into 32 ohm or more, returned to the codec's mid-supply node |
 | iref | input | 10 uA | reference current flowing in |
 | clk | input | 1 MHz, dvdd level | calibration clock |
@@ -110,8 +117,9 @@ which the quiescent current stays within 1% of its final value.
 
 The codec releases rst_n once both supplies are up, and calibration then runs by itself. The clock must run
 until done rises. vcm and vmid must be settled before rst_n is released. Until done rises the input is
-muted: a switch hands the input current from a tap of Rin to the output, and inn is tied to vcm through one
-resistor unit, so a signal at the input can't add load current to the sense units. The mute holds the output
+muted: a switch hands the input current from a tap of Rin to the output, and inn is tied through one
+resistor unit to an on-chip 40 pF hold capacitor, so a signal at the input can't add load current to the
+sense units and nothing loads vcm. The mute holds the output
 within about 1 mV for 100 mV at the input, but a full-scale input during the search still moves the
 calibrated current by up to about 7%, so in should stay at vcm until done. Reset returns the code to the
 nominal 01010 at once, and mutes the input again.
@@ -121,17 +129,18 @@ nominal 01010 at once, and mutes the input again.
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit per leaf block, and sukha_core.spice, which wires them |
+| layout/ | the Magic script that draws sukha_out, and the script of its picture |
 | rtl/ | the calibration logic sukha_cal in SystemVerilog, and its Icarus bench |
 | benches/ | ngspice benches and the harness that they share |
 | tools/ | waveform measurements used by the benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list; crossings/ holds the configuration of the crossing runs |
 | doc/ | the design review table and design notes |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code, and faults/ with the planted faults |
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45,
-Icarus Verilog, GNU make and Python 3 with NumPy. Only a run whose last line is SIGNOFF PASS is signed off.
+Icarus Verilog, Magic, GNU make and Python 3 with NumPy. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Run the whole driver at the typical corner and print its figures:
@@ -141,3 +150,9 @@ Run the whole driver at the typical corner and print its figures:
 Build everything, run the unit tests and the whole sign-off, and print the pending list:
 
     make test
+
+Draw the output core into build/layout, or run the shortest bench of each block at the crossings of the
+ranges (outside CI, logs in build/crossings):
+
+    make layout
+    make crossings
