@@ -75,7 +75,8 @@ that covers the case in this project, and says so plainly where that bench does 
        to the output before it reaches inn, and a second one ties inn to vcm through one resistor unit, so
        the loop's feedback factor stays near 0.5 and its margins hold. 100 mV at the input then moves the
        output by about 1 mV. The pin rule still asks for in at vcm until done, since a full-scale input
-       during the search costs up to about 7% of the current.
+       during the search costs up to about 7% of the current. The tie to vcm was later replaced by a hold
+       capacitor (M1 below).
      - the row iq_cal_input (bench cal_input) at every corner, and the rows pm_muted and pm_muted_line
        of the loop bench
 
@@ -88,7 +89,8 @@ Review of the first cut
 
 The first cut was read by one reviewer who had the specification, the plan and the project, and who
 simulated the cases below on a copy of it. Each row gives the fix made here and the bench or test that now
-covers it. The figures in the last column come from `signoff sim` of that bench at the corner named.
+covers it. The figures in the last column come from the sign-off run named in the README, on the extracted
+output core.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +111,8 @@ covers it. The figures in the last column come from `signoff sim` of that bench 
        feedback factor is 1 at DC and about 0.6 above 1 MHz. This changed the mute's topology, so it had
        the review of its own below.
      - startup and cal_input feed vcm through 25 kohm with no capacitor; rows iq_cal, cal_time and
-       iq_cal_input at every corner, supply and seed (tt 0.955 to 1.046 mA, ss_cold 0.954 to 1.002 mA,
-       ff_hot 0.960 to 1.005 mA); rows pm_muted and pm_muted_line of the loop bench
+       iq_cal_input at every corner, supply and seed (iq_cal 0.948 to 1.037 mA over its 30 runs,
+       iq_cal_input 1.004 to 1.024 mA); rows pm_muted and pm_muted_line of the loop bench
    * - M2
      - The arrays sat on vddo and vsso but the sense units on vdd and vss. With 1 ohm in each array supply
        path the calibrated current fell 1.4% to 1.8%, which the search can't see.
@@ -121,7 +123,7 @@ covers it. The figures in the last column come from `signoff sim` of that bench 
        current as the mean of the two 100-unit array currents: the supply pin currents less the sense and
        replica currents, read from the comparator's and the DAC's devices.
      - row supply_path of the loop bench: a trim search with 1 ohm in each array supply path and one
-       without, at most 0.3% apart (tt 0.019%)
+       without, at most 0.3% apart (0.017% to 0.027% over the corners)
    * - M3
      - The loop bench fed vcm through 1 kohm with no capacitor, which set the muted feedback factor through
        the old tie to vcm.
@@ -135,15 +137,16 @@ covers it. The figures in the last column come from `signoff sim` of that bench 
      - audible pop, no row
      - Measured, not fixed. The plan's standby mode is later work.
      - startup prints pop_mv, the largest abs(out - vmid) from the start of the ramp to 5 us after done;
-       reported row pop (tt 413 to 436 mV, ss_cold 400 to 478 mV, ff_hot 247 to 310 mV)
+       reported row pop (248 to 475 mV over the 30 runs of iq_cal)
    * - D2
      - The loop in sukha_icmp that holds sn at vcm had no stability figure.
      - unshown stability
      - A loop-gain bench, sn_loop. It opens the loop at the error amplifier's gate on a copy of the block's
        netlist and takes the loop gain by Tian's double injection, with the sense units stood in by
        transistors of their own size at 10 uA.
-     - row sn_loop_pm, at least 45 degrees at every corner (tt 70.2, ss_cold 74.4, ff_hot 66.4); the
-       planted fault sn_miller_small
+     - row sn_loop_pm, at least 45 degrees at every corner (66.4 to 74.4); the planted fault
+       sn_miller_small, a 0.1 pF Miller capacitor, which left 8.8 to 16.8 degrees in `signoff sim` of
+       the bench on a patched copy
    * - D3
      - benches/cosim_example.sp was run by no configuration.
      - dead file
@@ -180,18 +183,19 @@ column names the run or row that was then made here.
        the output clips for about 40 ns and settles over 0.1 us, a pop of 0.8 to 1.3 V.
      - minor, no row
      - A 200 kohm keeper from the switch's far side to hold, so hold follows inn while the switch is open.
-       Without it an operating point at ff_hot puts hold 1.45 V from inn.
+       Without it the loop bench's operating point at ff_hot, on a copy with no keeper, put hold 1.45 V
+       from inn.
      - row hold_track of the loop bench, the distance of hold from inn after calibration, at most 10 mV
-       (tt 0.5 nV). No bench yet resets a calibrated driver.
+       (0.6 uV at most). No bench yet resets a calibrated driver.
    * - C2
      - vcm fed through 25 kohm with no capacitor. The input pair's gate capacitance against that source
        adds a pole near the crossover and costs up to 20 degrees. The source's noise adds about 5.7 uVrms.
      - risks pm and noise in use
-     - A 10 pF MIM capacitor on the OTA's vcm input. A loop run at ff_hot with no board capacitor gave 46.0
-       degrees (line load) and 41.5 (line load, muted) without it, and 62.6 and 61.3 with it. The noise
-       with no board capacitor was 8.1 uVrms at tt and 8.8 at ff_hot.
+     - A 10 pF MIM capacitor on the OTA's vcm input. `signoff sim` of the loop bench at ff_hot on a copy
+       with no board capacitor gave 46.0 degrees (line load) and 41.5 (line load, muted) without it, and
+       62.6 and 61.3 with it. The noise bench on such a copy gave 8.1 uVrms at tt and 8.8 at ff_hot.
      - row pm_vcm_bare of the loop bench, the least line-load margin with vcm through 25 kohm and no
-       capacitor (tt 68.0 deg); noise row with 1 uF
+       capacitor (60.6 deg at least); noise row with 1 uF
    * - C3
      - While muted the DC feedback factor is 1, so the output sits Vos from vcm during the search and 2 Vos
        after done. The class-AB mean rises by about 3k (Vos / 64 mV) squared at unmute, 0.9% at 5 mV.

@@ -31,41 +31,50 @@ simulated from its extracted netlist.
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/sukha.toml` that `.ci/run` made in a clean
-clone on 2026-12-24. That run ended SIGNOFF OPEN, with 15 of 19 items passed and the four others on the
-pending list. Every transistor figure is from the schematic netlists, with estimated wire loads and no layout
-extracted. Worst is the worst value over the corners, supplies and mismatch samples that the row sets.
+The figures below come from the runs of `signoff run signoff/sukha.toml` and `signoff run
+signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit df21d8d on 2026-12-25. The first
+ended SIGNOFF OPEN, with 19 of 23 rows met and the four others on the pending list. The second ended SIGNOFF
+PASS. "Extracted core" means that sukha_out was simulated from its extracted layout (capacitance only) and
+every other block from its schematic. Worst is the worst value over the corners, supplies and mismatch
+samples that the row sets.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 1.045 mA (least 0.966) | ss_cold, 3.6 V, sample 4 | met, schematic |
-| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 85.6 deg | ff_hot | met, schematic |
-| cal_time, calibration time | at most 40 cycles | 29.6 cycles | tt, 3.6 V, sample 5 | met |
+| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 0.948 mA (greatest 1.037) | tt, 3.6 V, sample 3 | met, extracted core |
+| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 86.1 deg | ff_hot | met, extracted core |
+| cal_time, calibration time | at most 40 cycles | 29.65 cycles | tt, 3.6 V, sample 3 | met, extracted core |
 | thd, THD at 1 kHz (model) | at most -60 dB | | | pending, no model yet |
 | thd_stretch (model) | at most -70 dB | | | stretch, no model yet |
-| noise, input-referred, 20 Hz to 20 kHz | at most 12 uVrms | 6.27 uVrms | ff_hot | met |
-| idle, supply current at typical | at most 3 mA | 1.35 mA | tt | met |
+| noise, input-referred, 20 Hz to 20 kHz | at most 12 uVrms | 6.15 uVrms | ff_hot | met, extracted core |
+| idle, supply current at typical | at most 3 mA | 1.35 mA | tt | met, extracted core |
 | model_iq, model against transistors | at most 5% | | | pending, no model yet |
-| offset, output offset untrimmed | reported | -1.38 to 4.35 mV | every corner, 30 samples | reported |
-| drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.34% | tt | met |
-| drive, the same at every corner | at most 2% | 0.39% | ff_hot | met |
+| offset, output offset untrimmed | reported | -5.22 to 1.07 mV | every corner, 30 samples | reported, extracted core |
+| drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.36% | tt | met, extracted core |
+| drive, the same at every corner | at most 2% | 0.41% | ff_hot | met, extracted core |
 | logic_bench, failed checks (Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | met |
 | flow_slack, flow_drc (OpenROAD) | | | | pending, no flow yet |
 
-The project's own rows, from the same run:
+The project's own rows, from the same runs:
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| icmp, comparator level at 0.5% from the threshold | at least 90% of dvdd | 99.999% | ff_hot |
-| iq_cal_input, current after a search with 100 mV at the input | 0.85 to 1.15 mA | 1.024 mA | ss_cold |
-| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 59.0 deg | ff_hot |
-| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 87.5 deg | ff_hot |
-| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 64.0 deg | ff_hot |
-| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.7 dB | ff_hot |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| icmp, comparator level at 0.5% from the threshold | at least 90% of dvdd | 99.999% | ff_hot | met, schematic |
+| sn_loop_pm, margin of the loop holding sn at vcm | at least 45 deg | 66.4 deg | ff_hot | met, schematic |
+| iq_cal_input, current after a search with 100 mV at the input | 0.85 to 1.15 mA | 1.024 mA | ss_cold | met, extracted core |
+| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 61.1 deg | ff_hot | met, extracted core |
+| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 76.1 deg | ff_hot | met, extracted core |
+| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 59.8 deg | ff_hot | met, extracted core |
+| pm_vcm_bare, line load, vcm through 25 kohm with no capacitor | at least 50 deg | 60.6 deg | ff_hot | met, extracted core |
+| hold_track, hold capacitor from inn after calibration | at most 10 mV | 0.6 uV | ff_hot | met, extracted core |
+| supply_path, calibrated current with 1 ohm in each array supply path | at most 0.3% | 0.027% | ss_cold | met, extracted core |
+| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.5 dB | ff_hot | met, extracted core |
+| pop, start-up pop, abs(out - vmid) to 5 us after done | reported | 248 to 475 mV | every corner, 30 samples | reported, extracted core |
+| p_ratio, n_ratio, array current over 100 sense currents (sukha_out alone) | at most 1% | 4e-5% | ff_hot | met, extracted |
 
-After that run the input of the cal_input bench was given a 1 us edge in place of a step. `signoff sim` of
-that bench at tt then gave 1.017 mA, the same as before, and the other corners were not run again.
+The drawn sukha_out is 22306 um2 with 4018 fF of extracted wiring. It has no DRC error in KLayout's and
+Magic's decks and matches its schematic in LVS (212 devices, 12 ports). Both planted faults were caught
+(sn_miller_small by the row sn_loop_pm, sense_drain_on_out by LVS).
 
 ## Benches
 
@@ -79,7 +88,7 @@ and 1 kohm drivers.
 |---|---|---|
 | startup | the core and the logic from a 10 us ramp of both supplies, calibration, then idle at zero input | iq_ma, cal_cycles, idd_ma, vos_mv, pop_mv, code_end, sink_margin_mv, source_margin_mv |
 | cal_input | as startup, with 100 mV at the input until after done | iq_ma, code_end |
-| drive | calibration, then a 10 kHz sine of 1.6 Vpp at the output into 32 ohm || 100 pF | err_pct |
+| drive | calibration, then a 10 kHz sine of 1.6 Vpp at the output into 32 ohm \|\| 100 pF | err_pct |
 | loop | untrimmed current at codes 0, 10 and 31, trim searches with the transistor comparator with and without 1 ohm in each array supply path, then the loop gain into 32 ohm \|\| 100 pF and 10 kohm \|\| 100 pF, calibrated and muted, and into the line load with vcm undecoupled | iq_code0_ma, iq_code10_ma, iq_code31_ma, iq_trim_ma, supply_shift_pct, hold_mv, pm_deg, pm_line_deg, gain_3k_db, pm_mute_deg, pm_mute_line_deg, pm_vcm_bare_deg |
 | noise | .noise at the nominal code, 20 Hz to 20 kHz, referred to the input | vn_uvrms |
 | icmp | sukha_bias and sukha_icmp, sense currents 0.5% above and then below the threshold | level_pct |
@@ -91,10 +100,10 @@ The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 o
 source through 25 kohm, a codec's 2 x 50 kohm VMID divider, with no capacitor in the benches that calibrate
 and with 1 uF in the loop and noise benches. The quiescent current is the mean of the two 100-unit array
 currents: the array supply pin currents less the sense and replica currents, which the benches read from
-the comparator's and the DAC's devices. iref is a 10 uA source with 100 Mohm beside it. The noise bench drives the input with no source
-resistance, so that only the driver's own noise is referred to it. The loop bench breaks the loop
-with a 0 V source between the output and the feedback network for its AC runs only. The drive figure err_pct is the largest
-deviation of out from the inverted input over one whole period, after the output offset is removed, as a
+the comparator's and the DAC's devices. iref is a 10 uA source with 100 Mohm beside it. The noise bench
+drives the input with no source resistance, so that only the driver's own noise is referred to it. The loop
+bench breaks the loop with a 0 V source between the output and the feedback network for its AC runs only.
+The drive figure err_pct is the largest deviation of out from the inverted input over one whole period, after the output offset is removed, as a
 percentage of 0.8 V. cal_cycles counts 1 us cycles from the start of the ramp to the point after done from
 which the quiescent current stays within 1% of its final value.
 
@@ -119,9 +128,9 @@ The codec releases rst_n once both supplies are up, and calibration then runs by
 until done rises. vcm and vmid must be settled before rst_n is released. Until done rises the input is
 muted: a switch hands the input current from a tap of Rin to the output, and inn is tied through one
 resistor unit to an on-chip 40 pF hold capacitor, so a signal at the input can't add load current to the
-sense units and nothing loads vcm. The mute holds the output
-within about 1 mV for 100 mV at the input, but a full-scale input during the search still moves the
-calibrated current by up to about 7%, so in should stay at vcm until done. Reset returns the code to the
+sense units and nothing loads vcm. By our estimate the input current through the tap switch moves the
+output by about 2 mV for 100 mV at the input, and by about 13 mV for a full-scale input, which would shift
+the calibrated current by a few percent, so in should stay at vcm until done. Reset returns the code to the
 nominal 01010 at once, and mutes the input again.
 
 ## Layout of the repository
@@ -134,7 +143,7 @@ nominal 01010 at once, and mutes the input again.
 | benches/ | ngspice benches and the harness that they share |
 | tools/ | waveform measurements used by the benches |
 | signoff/ | the sign-off configurations, the locked limits and the pending list; crossings/ holds the configuration of the crossing runs |
-| doc/ | the design review table and design notes |
+| doc/ | the design review table, design notes, the crossing runs and a picture of the drawn core |
 | tests/ | unit tests of the measurement code, and faults/ with the planted faults |
 
 ## Use
