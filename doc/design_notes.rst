@@ -156,3 +156,21 @@ Undecoupled vcm
 Device currents in control-block functions
   An ngspice `define` function whose body names device currents (@m...[id]) returned 0 without a warning.
   The loop bench keeps those sums in string variables and substitutes them into each `let`.
+
+Output core layout
+------------------
+
+These came up while drawing sukha_out, in `signoff extract` and `signoff run` of signoff/sukha_out.toml.
+
+Ring contacts at the corners
+  The device generator's own guard ring with contacts on all four sides failed DRC by itself (10 errors,
+  mcon spacing and metal1 width at the ring's corners). The floating pair's rings now carry contacts on
+  their long sides only.
+
+Implant spacing at the generator's pitch
+  Units placed at the generator's own tap spacing across a row (2.63 um) left the thick-oxide implant of
+  neighbouring NMOS units 0.68 um apart, against 0.7 um (hvntm.2). Both arrays use a 2.66 um column pitch.
+
+Latch-up distance along a 25 um finger
+  A guard ring around each array alone left the middle of the 25 um PMOS fingers more than 15 um from a tap
+  (LU.2, LU.3). A tap mesh now runs between every two units, and its outer lines form the guard ring.
