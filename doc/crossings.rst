@@ -48,7 +48,7 @@ Runs
 The driver's figures below come from one `make crossings` on 2026-12-25, which ran `signoff sim` of each
 bench with no mismatch samples through signoff/crossings/crossings.toml (the driver's configuration with the
 four crossings added). The array figures come from four `signoff sim` runs of the array bench made the same
-day, one a crossing, through signoff/crossings/crossings_out.toml (the same for sukha_out alone); make
+day, one for each crossing, through signoff/crossings/crossings_out.toml (the same for sukha_out alone); make
 crossings now runs them too. sukha_out was simulated from its extracted layout, every other block from its
 schematic. The logs are in
 build/crossings and are not kept. The runs are outside CI.
