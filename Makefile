@@ -8,7 +8,7 @@ BUILD := build/rtl
 CAL_SOURCES := rtl/sukha_cal.sv
 BENCH_SOURCES := rtl/tb/sukha_cal_tb.sv
 
-.PHONY: all rtl rtl-test setup unit main signoff test clean crossings
+.PHONY: all rtl rtl-test setup unit main signoff test clean crossings flow thd-sweep
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -40,7 +40,7 @@ setup: $(VENV)/done
 
 $(VENV)/done:
 	$(PYTHON) -m venv $(VENV)
-	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install -q pytest==8.3.4 numpy
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install -q pytest==8.3.4 numpy==2.4.6 scipy==1.17.1
 	touch $@
 
 unit: setup
@@ -52,7 +52,7 @@ main: rtl
 	signoff sim signoff/sukha.toml drive --corner tt
 
 # Every configuration, whole
-signoff: rtl layout
+signoff: rtl layout setup
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
@@ -82,6 +82,22 @@ crossings: rtl layout
 	    grep -E "^array $$corner|^row" build/crossings/array.$$corner.log; \
 	done
 
+# Calibration logic through the stock OpenROAD flow, results in build/flow
+flow:
+	sh flow/run.sh
+
+# Records too long for CI: the model's THD against level and frequency at the three corners,
+# and its check against a transistor transient, logs in build/records
+RECORD_RUNS := build/signoff/records.sim.thd_sweep/spec/thd_sweep
+
+thd-sweep: rtl layout setup
+	@mkdir -p build/records
+	signoff sim signoff/records/records.toml thd_sweep > build/records/thd_sweep.log 2>&1 || { tail -20 build/records/thd_sweep.log; exit 1; }
+	grep -E "^thd_sweep " build/records/thd_sweep.log
+	$(VENV)/bin/python -m model.sweep collect doc/thd_sweep.csv $(RECORD_RUNS)/tt $(RECORD_RUNS)/ss_cold $(RECORD_RUNS)/ff_hot
+	signoff sim signoff/records/records.toml thd_check > build/records/thd_check.log 2>&1 || { tail -20 build/records/thd_check.log; exit 1; }
+	grep -E "^thd_check " build/records/thd_check.log
+
 # Drawn output core. The GDS is removed first, so that a script that stops on
 # an error leaves no stale layout behind for signoff to judge.
 MAGIC ?= magic
@@ -100,3 +116,22 @@ layout:
 # Picture of the drawn core for the documents, not part of make test
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/sukha_out_layout.png
+
+# Datasheet figures, outside CI. Each bench runs once at tt through signoff, on the
+# drawn core from make layout, and doc/plots.py reads its run folder. FIGURES takes
+# a comma-separated subset, for example FIGURES=loop,noise,calibration.
+PLOT_VENV := build/plotvenv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+FIGURES ?=
+
+.PHONY: plots plots-setup
+
+plots-setup: $(PLOT_VENV)/done
+
+$(PLOT_VENV)/done:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	PIP_NO_CACHE_DIR=1 $(PLOT_VENV)/bin/pip install -q numpy matplotlib==3.11.2
+	touch $@
+
+plots: plots-setup rtl
+	$(PLOT_PYTHON) doc/plots.py --run $(if $(FIGURES),--only $(FIGURES))

@@ -147,6 +147,9 @@ meas ac phase_deg find loop_deg at=ugf_hz
 meas ac gain_3k_db find loop_db at=3k
 let pm_deg = 180 + phase_deg
 print pm_deg gain_3k_db
+set wr_singlescale
+set wr_vecnames
+wrdata loop_ac.dat loop_db loop_deg
 
 * line load, 10 kohm || 100 pF
 alter rload 10k

@@ -46,6 +46,9 @@ ccmp cmp 0 10f
 .control
 op
 noise v(out) vin dec 50 20 20k
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat noise1.inoise_spectrum
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 let vn_out_uvrms = onoise_total * 1e6

@@ -174,3 +174,25 @@ Implant spacing at the generator's pitch
 Latch-up distance along a 25 um finger
   A guard ring around each array alone left the middle of the 25 um PMOS fingers more than 15 um from a tap
   (LU.2, LU.3). A tap mesh now runs between every two units, and its outer lines form the guard ring.
+
+Model and flow
+--------------
+
+A DC sweep of the closed loop took six minutes
+  The first static transfer came from a DC sweep of the input over 381 points, with the whole channel in
+  the loop. Each point needed about a second of Newton iterations (the comparator's latch also forced gmin
+  stepping at every point), so the transfer deck alone ran for 6 min 13 s at tt. The input now ramps over
+  100 us in a transient. The output stage is static at that rate (the 100 pF load draws under 2 uA), the
+  points agree with the DC sweep to 0.5 mV, and the deck takes about 6 s.
+
+One gate was a poor measure of the drive
+  Out against v(gp) alone is nearly flat while the stage sinks, since gp then stays at its clamp and only
+  gn moves. The model now takes the mean of gp and gn as the drive, which is monotonic over the whole swing.
+  Its slope still rises from 0.84 at the quiescent point to 3.3 at 0.8 V, so a fixed-point iteration on
+  the harmonic balance diverged. A damped Newton solve from the sine that gives the right fundamental
+  settles in a few steps.
+
+The 1 + T law at large swing
+  With a strong cubic the third harmonic fell by 1 + 1.09 T rather than 1 + T. The loop works through the
+  stage's mean slope over the swing, which is above its small-signal slope. This is what the harmonic
+  balance solves for, so the unit test that checks the 1 + T law uses a weak cubic.

@@ -78,9 +78,11 @@ Magic's decks and matches its schematic in LVS (212 devices, 12 ports). Both pla
 
 ## Benches
 
-Every bench is a plain ngspice deck run by signoff at the corners of the specification: tt (3.3 V, 27 C),
-ss_cold (ss, 3.0 V, -20 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 85 C, low), with the rows
-that the specification sets on mismatch and supply. The benches with the logic in the loop run the
+Most benches are plain ngspice decks. sn_loop and model are Python commands that write and simulate their
+own decks on the netlists that signoff hands them. signoff runs them at the corners of the specification:
+tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 85 C,
+low), with the rows that the specification sets on mismatch and supply. rtl and flow run once, with no
+corner. The benches with the logic in the loop run the
 SystemVerilog of sukha_cal in Icarus through ngspice's d_cosim, behind ADC and DAC bridges with 20 ns edges
 and 1 kohm drivers.
 
@@ -95,6 +97,8 @@ and 1 kohm drivers.
 | sn_loop | sukha_bias and sukha_icmp with sense units at 10 uA, the sn regulation loop opened at its amplifier's gate on a copy of the netlist, loop gain by Tian's double injection | pm_deg, ugf_mhz, dc_gain_db |
 | array (signoff/sukha_out.toml) | sukha_out alone at its quiescent point, fed as the DAC and the OTA feed it | p_ratio_err_pct, n_ratio_err_pct |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
+| model | block simulations of the DAC, comparator, channel and feedback block, the model's calibrated current, THD and noise from them, and the trim search on the transistors for comparison (doc/model.rst) | iq_error_pct, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, code_model, code_core, vn_model_uvrms, vn_channel_uvrms |
+| flow | sukha_cal through the OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | slack_ns, violations |
 
 The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm. vcm is fed from the same
 source through 25 kohm, a codec's 2 x 50 kohm VMID divider, with no capacitor in the benches that calibrate
@@ -141,15 +145,19 @@ nominal 01010 at once, and mutes the input again.
 | layout/ | the Magic script that draws sukha_out, and the script of its picture |
 | rtl/ | the calibration logic sukha_cal in SystemVerilog, and its Icarus bench |
 | benches/ | ngspice benches and the harness that they share |
+| model/ | the error and noise model in Python, with the decks of its block simulations |
+| flow/ | the script, configuration and constraints that take sukha_cal through OpenROAD |
 | tools/ | waveform measurements used by the benches |
-| signoff/ | the sign-off configurations, the locked limits and the pending list; crossings/ holds the configuration of the crossing runs |
-| doc/ | the design review table, design notes, the crossing runs and a picture of the drawn core |
-| tests/ | unit tests of the measurement code, and faults/ with the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list; crossings/ holds the configuration of the crossing runs, records/ that of the model's long records |
+| doc/ | the datasheet, the model, the design review table, design notes, the crossing runs, the THD record and the figures with their script |
+| tests/ | unit tests of the measurement code and the model, and faults/ with the planted faults |
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45,
-Icarus Verilog, Magic, GNU make and Python 3 with NumPy. Only a run whose last line is SIGNOFF PASS is signed off.
+Icarus Verilog, Magic, OpenROAD with its flow scripts (in `$FLOW_HOME`), Yosys, KLayout, GNU make and
+Python 3. The unit tests and the model run in a virtual environment under build/venv with pytest, NumPy
+and SciPy from PyPI, which `make setup` installs. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Run the whole driver at the typical corner and print its figures:
@@ -165,3 +173,12 @@ ranges (outside CI, logs in build/crossings):
 
     make layout
     make crossings
+
+Take the calibration logic through the OpenROAD flow alone (results in build/flow), record the model's THD
+against level and frequency at the three corners in doc/thd_sweep.csv together with its check against a
+transistor transient (logs in build/records), or redraw the figures of the datasheet (each bench once at
+tt, matplotlib in build/plotvenv):
+
+    make flow
+    make thd-sweep
+    make plots
