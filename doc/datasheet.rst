@@ -1,0 +1,306 @@
+Sukha-drive datasheet
+=====================
+
+Sukha-drive is one channel of a class-AB headphone and line driver for SKY130 audio codecs. It drives
+1.6 Vpp into 32 ohm (25 mA peak) or a 10 kohm line from a 3.0 to 3.6 V supply, across -20 to 85 C. It is
+an inverting amplifier of gain -1 around a pair of 10 kohm poly resistors, built from a folded-cascode OTA
+with a PMOS input pair, a floating class-AB control pair and common-source output arrays of 100 units each,
+with Miller compensation from the output.
+
+A replica of the output stage sets the quiescent current so that it holds against supply changes. At
+start-up the driver measures the current with 1:100 sense units in both arrays, compares their mean with
+the 10 uA reference, and trims the replica with a 5-bit successive-approximation search, so mismatch
+between the replica and the arrays is calibrated out. Every device is a g5v0d10v5 transistor or a kit
+passive of sky130A. The output core (arrays, sense units, floating pair and replica) is drawn, and its
+figures below come from its extracted layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Use
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vddo, vsso
+     - supply
+     - vdd, 0 V
+     - supply and return of the output arrays, their sense units and replica units, tied to vdd and vss on
+       the board
+   * - dvdd
+     - supply
+     - 1.62 to 1.95 V
+     - logic supply, also the comparator latch
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - in
+     - input
+     - vcm +- 0.8 V
+     - audio input, 10 kohm to the virtual ground
+   * - vcm
+     - input
+     - vdd/2
+     - reference, from a source of up to 25 kohm; carries no current in either mode
+   * - out
+     - output
+     - vcm +- 0.8 V
+     - into 32 ohm or more with up to 100 pF, returned to the codec's mid-supply node
+   * - iref
+     - input
+     - 10 uA
+     - reference current flowing in
+   * - clk
+     - input
+     - 1 MHz, dvdd level
+     - calibration clock, needed until done rises
+   * - rst_n
+     - input
+     - dvdd level
+     - asynchronous reset, active low
+   * - done
+     - output
+     - dvdd level
+     - calibration finished
+   * - trim[4:0]
+     - output
+     - dvdd level
+     - trim code, for test
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Output stage
+     - Input
+   * - Reset
+     - rst_n low
+     - on, at the nominal code 01010
+     - muted
+   * - Calibration
+     - rst_n released with both supplies up
+     - on, trial codes from the search
+     - muted
+   * - Operation
+     - done rising, 20 cycles after the release at 1 MHz
+     - on, at the calibrated code
+     - connected
+
+After the release of rst_n the logic waits two cycles for its synchroniser and eight more for the nominal
+code to settle, then decides one bit every two cycles from the MSB. done rises when the last bit is
+decided and the code then holds until the next reset. While muted, a switch hands the input current from a
+tap of Rin to the output and inn is held through one resistor unit on a 40 pF capacitor, so a signal at the
+input neither reaches the sense units nor loads vcm. The input should still stay near vcm until done,
+because a large input shifts the calibrated current by a few percent (1.024 mA at ss_cold with 100 mV at
+the input, the row iq_cal_input). A reset returns the nominal code at once and mutes the input again.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the run of ``signoff run signoff/sukha.toml`` and ``signoff run
+signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit 6ed482e on 2026-12-25. Both ended
+SIGNOFF PASS. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives high) and ff_hot (ff,
+3.6 V, 85 C, passives low). Typical is tt. Where a row sets mismatch, the worst is over 5 fixed seeds at
+both supplies of every corner. "Extracted core" means sukha_out from its extracted layout (capacitance
+only) and every other block from its schematic. The load is 32 ohm || 100 pF unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Typical
+     - Worst
+     - Limit
+     - Source
+   * - Quiescent current after calibration
+     - zero input, mean of both arrays
+     - 0.988 mA
+     - 0.948 to 1.037 mA
+     - 0.85 to 1.15 mA
+     - extracted core
+   * - Calibration time
+     - from the start of a 10 us supply ramp to a settled current
+     - 29.6 cycles
+     - 29.7 cycles
+     - 40 cycles
+     - extracted core
+   * - Phase margin
+     - calibrated, 32 ohm || 100 pF
+     - 87.0 deg
+     - 86.1 deg
+     - at least 50 deg
+     - extracted core
+   * - Phase margin
+     - calibrated, 10 kohm || 100 pF
+     - 66.3 deg
+     - 61.1 deg
+     - at least 50 deg
+     - extracted core
+   * - Phase margin while muted
+     - 32 ohm and 10 kohm, each || 100 pF
+     - 80.4, 66.7 deg
+     - 76.1, 59.8 deg
+     - at least 50 deg
+     - extracted core
+   * - Unity-gain frequency
+     - calibrated, 32 ohm || 100 pF
+     - 2.86 MHz
+     -
+     -
+     - extracted core
+   * - Loop gain at 3 kHz
+     - calibrated
+     - 59.6 dB
+     - 56.5 dB
+     - at least 55 dB
+     - extracted core
+   * - THD at 1 kHz
+     - 1.6 Vpp
+     - -84.9 dB
+     - -82.6 dB
+     - at most -60 dB (stretch -70 dB)
+     - model
+   * - THD at 1 kHz
+     - 1.6 Vpp, transistor transient
+     - -87.4 dB
+     - -83.5 dB
+     -
+     - extracted core, ``make thd-sweep``
+   * - THD at 20 kHz
+     - 1.6 Vpp
+     - -58.9 dB
+     - -57.8 dB
+     -
+     - model, ``make thd-sweep``
+   * - Input-referred noise
+     - 20 Hz to 20 kHz, from .noise
+     - 5.69 uVrms
+     - 6.15 uVrms
+     - at most 12 uVrms
+     - extracted core
+   * - Idle supply current
+     - calibrated, tt
+     - 1.35 mA
+     -
+     - at most 3 mA
+     - extracted core
+   * - Tracking of a 1.6 Vpp output
+     - 10 kHz sine, largest error over a period
+     - 0.36%
+     - 0.41%
+     - at most 2%
+     - extracted core
+   * - Output offset, untrimmed
+     - zero input
+     - -0.05 mV
+     - -5.22 to 1.07 mV
+     - reported
+     - extracted core
+   * - Start-up pop
+     - largest abs(out - vmid) from the ramp to 5 us after done
+     - 408 mV
+     - 248 to 475 mV
+     - reported
+     - extracted core
+   * - Model against transistors, calibrated current
+     - same code and corner
+     - 0.0004%
+     - 0.14%
+     - at most 5%
+     - model
+   * - Sense ratio error
+     - array over 100 times its sense unit, quiescent point
+     - 7e-8% (P), 2e-5% (N)
+     - 4e-5% (N, ff_hot)
+     - at most 1%
+     - extracted (sukha_out alone, no mismatch)
+   * - Comparator level
+     - 0.5% above and below the threshold
+     - 99.999%
+     - 99.999%
+     - at least 90% of dvdd
+     - schematic
+   * - Calibration logic slack
+     - routed, slow and fast libraries, 5% derate
+     - 0.235 ns
+     -
+     - at least 0 ns
+     - OpenROAD, sky130hd
+   * - Routing violations
+     - after detailed routing
+     - 0
+     -
+     - 0
+     - OpenROAD, sky130hd
+
+The drawn output core is 22306 um2, with 4018 fF of extracted wiring. It has no DRC error in KLayout's and
+Magic's decks and matches its schematic in LVS (212 devices, 12 ports). The logic, sukha_cal, was placed and
+routed on a 50 x 50 um die of sky130_fd_sc_hd cells. Its worst slack is hold at the fast corner. Setup has
+more than 27 ns of slack at a 1000 ns period.
+
+Typical curves
+--------------
+
+The figures are made by ``make plots`` (``doc/plots.py``), which runs each bench once at tt and reads what
+it wrote, and the THD figures are drawn from ``doc/thd_sweep.csv``.
+
+.. figure:: thd_level.png
+
+   THD at 1 kHz against output level at the three corners (model). The distortion is crossover
+   distortion, worst near 0.4 Vpp.
+
+.. figure:: thd_frequency.png
+
+   THD at 1.6 Vpp against frequency (model). It rises by 6 dB an octave above about 500 Hz and passes
+   -60 dB between 10 and 20 kHz at every corner.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase at the calibrated point into 32 ohm || 100 pF (extracted core, tt).
+
+.. figure:: iq_code.png
+
+   Untrimmed quiescent current against trim code, model and transistors, with the code that each search
+   chose (model bench, tt).
+
+.. figure:: calibration.png
+
+   Quiescent current and done during start-up (startup bench, extracted core, tt, 3.3 V). The current
+   peaks at 6.4 mA while vdd ramps, then follows the search.
+
+.. figure:: noise_density.png
+
+   Input-referred noise density (noise bench, extracted core, tt).
+
+.. figure:: sukha_out_layout.png
+
+   The drawn output core.
+
+Not measured
+------------
+
+- Power-supply rejection, slew rate, settling and recovery from clipping were not simulated.
+- THD on the transistors was simulated only at 1 kHz and 1.6 Vpp, once at each corner (``make
+  thd-sweep``). The THD rows and the sweeps are the model's.
+- The noise figures come from .noise with the clock stopped after calibration. ngspice has no periodic
+  noise analysis, so the noise of the clocked comparator during calibration is not known.
+- The model rows ran without mismatch. Mismatch was simulated only in the rows that set samples
+  (quiescent current, calibration time, offset and pop), with 5 fixed seeds.
+- Only sukha_out is drawn. The OTA, bias, comparator, DAC, level shifters and feedback block are simulated
+  from their schematics, and the wiring between the blocks is not extracted. Wire resistance is not
+  extracted anywhere.
+- The start-up pop of 248 to 475 mV has no limit and is not fixed. A mode that holds the output stage off
+  until the bias and the loop are up is planned.
+- No ESD, latch-up or electromigration check was made.

@@ -1,0 +1,222 @@
+Error and noise model
+=====================
+
+The model in ``model/`` predicts three things from block simulations: the code and quiescent current that
+the start-up search will reach, the distortion at 1 kHz, and the input-referred noise. Its bench, ``model``
+in the sign-off configuration, runs every simulation it needs at the corner that signoff gives it, on the
+same netlists that the other benches use (sukha_out from its extracted layout). It shares no results with
+other benches and writes no cache. It prints the model's figures beside the transistors' own.
+
+Quiescent current
+-----------------
+
+The P and N sides are modelled alike. The trim DAC is measured into the replica stacks of the output core,
+with the arrays held off (gp at vdd, gn at ground), at code 0 and at each lone bit. The current of the
+replica's output copy at any code is then
+
+    I_r(code) = I_r(0) + sum of b_k w_k
+
+The translinear loop holds each array at the gate voltage of its output copy, so the array carries
+``gain x I_r``. The gain and the sense ratio (array current over sense-unit current) are taken from one
+operating point of the muted channel at the nominal code 01010. The comparator alone is swept twice at DC,
+once in each sense current with the other held at 9 uA, to find where its preamplifier outputs cross. That
+gives the reference and the gain of the N current's mirror, and the latch is taken to decide high when
+
+    I_sp + mirror x I_sn > reference
+
+The model runs the same five-bit search on these relations and gives the code and the mean array current.
+The same bench then runs the search on the transistors (each trial latched by the comparator on a clock
+edge, as in the loop bench) and compares the calibrated currents. The row model_iq holds the size of the
+difference to 5%.
+
+Distortion
+----------
+
+The output stage's static transfer is taken from the whole channel at its calibrated code, unmuted, into
+32 ohm. Its input ramps from -1.2 V to +1.2 V over 100 us, slowly enough that the stage is static, and the
+output is recorded against the mean of the two output gates (gp and gn). The mean is used because each gate
+alone stops moving while the other side drives. The loop gain T = -v(out)/v(fb) is measured in the same run
+by a 0 V source between the output and the feedback block, at the harmonics of 1 kHz (1 to 10 kHz) and from
+10 Hz to 100 MHz.
+
+The harmonics of the closed loop follow from a harmonic balance over one period. The path from the output
+back to the drive is linear and was measured through the stage's small-signal slope G0, so every harmonic
+k >= 2 of the drive v and output satisfies
+
+    G0 v_k + T_k out_k = 0,    out = g(v)
+
+while the output's fundamental is 0.8 V and its DC is held at zero. For a mild nonlinearity this is the
+familiar ``out_k = n_k / (1 + T_k)``, where n is what the stage adds to a straight line. The balance is
+solved with damped Newton steps over harmonics 2 to 10, and ``thd_db`` sums them. The Miller capacitors
+also close a local loop around the stage, which the model leaves out, so it reads a little high.
+
+Noise
+-----
+
+The amplifier (OTA, output stage, DAC, comparator and bias) is simulated as a follower into the load with
+``.noise``, which gives its input-referred density e_amp. The feedback block's Rin and Rf are measured at DC.
+The inverting stage's input-referred density is then
+
+    e^2 = 4kT Rin + 4kT Rf (Rin/Rf)^2 + e_amp^2 (1 + Rin/Rf)^2
+
+and the model integrates it from 20 Hz to 20 kHz. The bench prints this as ``vn_model_uvrms`` beside the
+whole channel's own ``.noise`` figure, ``vn_channel_uvrms``.
+
+Results
+-------
+
+The figures below are those that the model bench printed in the run of ``signoff run
+signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit 6ed482e on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator reference (sum of sense currents)
+     - 20.345 uA
+     - 20.339 uA
+     - 20.352 uA
+   * - N mirror gain of the comparator
+     - 1.0000
+     - 0.9998
+     - 1.0001
+   * - Translinear gain, P and N (array over output copy)
+     - 99.3, 102.1
+     - 92.5, 94.7
+     - 104.3, 107.5
+   * - Sense ratio, P and N
+     - 99.88, 100.00
+     - 100.64, 100.01
+     - 99.23, 100.01
+   * - Code, model and transistor search
+     - 9, 9
+     - 13, 13
+     - 7, 7
+   * - Calibrated current, model and transistors
+     - 0.9884, 0.9884 mA
+     - 0.9960, 0.9973 mA
+     - 1.0025, 1.0039 mA
+   * - iq_error_pct (row model_iq, at most 5%)
+     - 0.0004%
+     - 0.13%
+     - 0.14%
+   * - Loop gain at 2, 3 and 5 kHz
+     - 62.9, 59.6, 55.3 dB
+     - 64.1, 60.6, 56.2 dB
+     - 58.4, 56.5, 53.3 dB
+   * - Third and fifth harmonics, 1.6 Vpp at 1 kHz
+     - -87.9, -90.7 dB
+     - -89.0, -91.4 dB
+     - -85.0, -88.9 dB
+   * - thd_db (rows thd, at most -60 dB, and thd_stretch, -70 dB)
+     - -84.9 dB
+     - -85.9 dB
+     - -82.6 dB
+   * - Rin and Rf
+     - 10.00 kohm
+     - 11.04 kohm
+     - 8.90 kohm
+   * - Amplifier alone, input-referred
+     - 2.53 uVrms
+     - 2.36 uVrms
+     - 2.77 uVrms
+   * - Noise, model and transistors
+     - 5.68, 5.69 uVrms
+     - 5.33, 5.34 uVrms
+     - 6.14, 6.15 uVrms
+
+The model's calibrated current is within 0.14% of the transistor search, because the translinear gain
+hardly moves with the code. It would part from the transistors where the search itself goes wrong, for
+example with the latch inputs swapped (the planted fault latch_inputs_swapped, which the same run caught
+with errors of 32.5 to 42.6%). These runs have no mismatch, so the rows say nothing of how well the model
+follows a mismatched part.
+
+THD against level and frequency
+-------------------------------
+
+``make thd-sweep`` runs the model at the three corners with the THD at 0.1 to 1.8 Vpp at 1 kHz, and at
+1.6 Vpp from 20 Hz to 20 kHz. The loop gain at the harmonics is interpolated from the 10 Hz to 100 MHz
+curve. Its record is ``doc/thd_sweep.csv``, written by ``model/sweep.py``, and the figures of the datasheet
+draw it. The run below was made on the tree of commit 6ed482e on 2026-12-25. Every point settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.1 Vpp, 1 kHz
+     - -86.5 dB
+     - -87.3 dB
+     - -82.8 dB
+   * - 0.4 Vpp, 1 kHz (worst level)
+     - -82.2 dB
+     - -83.0 dB
+     - -79.5 dB
+   * - 1.8 Vpp, 1 kHz
+     - -85.4 dB
+     - -86.4 dB
+     - -83.1 dB
+   * - 1.6 Vpp, 20 Hz
+     - -100.3 dB
+     - -105.6 dB
+     - -88.1 dB
+   * - 1.6 Vpp, 5 kHz
+     - -71.0 dB
+     - -71.8 dB
+     - -69.9 dB
+   * - 1.6 Vpp, 10 kHz
+     - -64.9 dB
+     - -65.7 dB
+     - -63.8 dB
+   * - 1.6 Vpp, 20 kHz
+     - -58.9 dB
+     - -59.7 dB
+     - -57.8 dB
+
+The distortion is crossover distortion, so it is worst at small levels (0.4 Vpp) and falls slowly above.
+It rises by 6 dB an octave above about 500 Hz, as the loop gain at the harmonics falls. Above 10 kHz at
+1.6 Vpp it passes -60 dB at every corner (-57.8 to -59.7 dB at 20 kHz). The specification sets its THD
+limit at 1 kHz only, so no row fails, but a user who needs -60 dB across the audio band does not get it
+from this loop.
+
+Checks of the model
+-------------------
+
+``make thd-sweep`` also runs the bench ``thd_check`` at each corner. It drives the channel at the
+calibrated code with a 0.8 V, 1 kHz sine for 6 ms (reltol 1e-6, 0.2 us steps) and takes the harmonics of
+the last five periods, then runs the model at the same fundamental. The run named above gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD, model
+     - THD, transistors
+     - H2, model and transistors
+     - H3, model and transistors
+   * - tt
+     - -84.9 dB
+     - -87.4 dB
+     - -113.9, -98.7 dB
+     - -87.9, -91.0 dB
+   * - ss_cold
+     - -85.8 dB
+     - -88.9 dB
+     - -120.6, -100.2 dB
+     - -89.0, -92.7 dB
+   * - ff_hot
+     - -82.5 dB
+     - -83.5 dB
+     - -104.9, -97.3 dB
+     - -84.9, -85.9 dB
+
+The model reads 1 to 4 dB high on the odd harmonics, which fits the local Miller loop that it leaves
+out. The transistors' second harmonic is 8 to 20 dB above the model's. The model has no source of it beyond
+the output stage's static transfer. The input stage and the feedback resistors are likely sources, which
+were not examined. It stays at least 7 dB below the third harmonic, so the THD is still set by the odd
+ones.

@@ -32,9 +32,8 @@ simulated from its extracted netlist.
 ## Results
 
 The figures below come from the runs of `signoff run signoff/sukha.toml` and `signoff run
-signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit df21d8d on 2026-12-25. The first
-ended SIGNOFF OPEN, with 19 of 23 rows met and the four others on the pending list. The second ended SIGNOFF
-PASS. "Extracted core" means that sukha_out was simulated from its extracted layout (capacitance only) and
+signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit 6ed482e on 2026-12-25, in 14 min 39 s
+on 8 cores. Both ended SIGNOFF PASS, the first with all 23 rows met and nothing pending. "Extracted core" means that sukha_out was simulated from its extracted layout (capacitance only) and
 every other block from its schematic. Worst is the worst value over the corners, supplies and mismatch
 samples that the row sets.
 
@@ -43,17 +42,18 @@ samples that the row sets.
 | iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 0.948 mA (greatest 1.037) | tt, 3.6 V, sample 3 | met, extracted core |
 | pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 86.1 deg | ff_hot | met, extracted core |
 | cal_time, calibration time | at most 40 cycles | 29.65 cycles | tt, 3.6 V, sample 3 | met, extracted core |
-| thd, THD at 1 kHz (model) | at most -60 dB | | | pending, no model yet |
-| thd_stretch (model) | at most -70 dB | | | stretch, no model yet |
+| thd, THD at 1 kHz, 1.6 Vpp into 32 ohm (model) | at most -60 dB | -82.6 dB | ff_hot | met, model on the extracted core |
+| thd_stretch (model) | at most -70 dB | -82.6 dB | ff_hot | met (stretch) |
 | noise, input-referred, 20 Hz to 20 kHz | at most 12 uVrms | 6.15 uVrms | ff_hot | met, extracted core |
 | idle, supply current at typical | at most 3 mA | 1.35 mA | tt | met, extracted core |
-| model_iq, model against transistors | at most 5% | | | pending, no model yet |
+| model_iq, model against transistors | at most 5% | 0.14% | ff_hot | met, model and extracted core |
 | offset, output offset untrimmed | reported | -5.22 to 1.07 mV | every corner, 30 samples | reported, extracted core |
 | drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.36% | tt | met, extracted core |
 | drive, the same at every corner | at most 2% | 0.41% | ff_hot | met, extracted core |
 | logic_bench, failed checks (Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | met |
-| flow_slack, flow_drc (OpenROAD) | | | | pending, no flow yet |
+| flow_slack, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.235 ns | hold at the fast corner | met, routed on sky130hd |
+| flow_drc, violations after detailed routing | 0 | 0 | | met |
 
 The project's own rows, from the same runs:
 
@@ -73,8 +73,12 @@ The project's own rows, from the same runs:
 | p_ratio, n_ratio, array current over 100 sense currents (sukha_out alone) | at most 1% | 4e-5% | ff_hot | met, extracted |
 
 The drawn sukha_out is 22306 um2 with 4018 fF of extracted wiring. It has no DRC error in KLayout's and
-Magic's decks and matches its schematic in LVS (212 devices, 12 ports). Both planted faults were caught
-(sn_miller_small by the row sn_loop_pm, sense_drain_on_out by LVS).
+Magic's decks and matches its schematic in LVS (212 devices, 12 ports). All four planted faults were caught:
+sn_miller_small by the row sn_loop_pm (8.8 deg), cal_settle_short by logic_bench (1093 failed checks),
+latch_inputs_swapped by model_iq (32.5 to 42.6%), and sense_drain_on_out by LVS.
+
+The model, its checks against the transistors and its THD record against level and frequency are in
+doc/model.rst, and the datasheet in doc/datasheet.rst.
 
 ## Benches
 
