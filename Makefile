@@ -65,7 +65,7 @@ test: rtl unit signoff
 
 # Shortest bench of each block at the crossings of the ranges, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := icmp sn_loop loop noise startup
+CROSSING_BENCHES := icmp sn_loop loop noise startup model
 
 crossings: rtl layout
 	@mkdir -p build/crossings

@@ -50,8 +50,9 @@ bench with no mismatch samples through signoff/crossings/crossings.toml (the dri
 four crossings added). The array figures come from four `signoff sim` runs of the array bench made the same
 day, one for each crossing, through signoff/crossings/crossings_out.toml (the same for sukha_out alone); make
 crossings now runs them too. sukha_out was simulated from its extracted layout, every other block from its
-schematic. The logs are in
-build/crossings and are not kept. The runs are outside CI.
+schematic. The model bench was added later and was run at the four crossings in the same way, with four
+`signoff sim` runs of commit b3389a9 on 2026-12-25. The logs are in build/crossings and are not kept. The
+runs are outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +76,9 @@ build/crossings and are not kept. The runs are outside CI.
    * - sukha_out
      - array
      - array current over 100 times the sense current at the quiescent point
+   * - every analog block
+     - model
+     - the model's calibrated current against the transistor search, and its THD
 
 Results
 -------
@@ -184,8 +188,24 @@ Nothing stopped working and no row was missed at any crossing, so no crossing be
      - 5e-8, 3e-5
      - 2e-8, 2e-5
      - 3e-9, 4e-5
+   * - model's code and transistors' code (model bench)
+     - 10, 10
+     - 9, 9
+     - 13, 13
+     - 7, 7
+   * - model against transistors, % (model_iq, at most 5)
+     - 0.011
+     - 0.009
+     - 0.127
+     - 0.137
+   * - THD at 1 kHz, 1.6 Vpp, dB (thd, at most -60, model)
+     - -86.0
+     - -82.8
+     - -87.1
+     - -81.7
 
-The closest figure is the loop gain at 3 kHz at ff_hot_rc_high, 0.8 dB above its row. High resistors and
+The closest figure is the loop gain at 3 kHz at ff_hot_rc_high, 0.8 dB above its row. The same crossing
+gives the highest THD of the model, -81.7 dB, still 21.7 dB inside its row. High resistors and
 capacitors at the fast, hot corner slow the compensation, and the same row reads 56.6 dB at ff_hot_3v0.
 The line-load margins are lowest with fast transistors and low passives (60 to 61 degrees), where the output
 pole sits closest to the crossover. The untrimmed current at code 10 spans 0.918 to 1.098 mA over the
