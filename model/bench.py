@@ -38,7 +38,7 @@ class Corner:
 
     def simulate(self, name, template, **fields):
         deck = template.format(header=self.header, netlist=self.netlist, folder=self.folder,
-                               supplies=decks.SUPPLIES, **fields)
+                               supplies=decks.SUPPLIES, stage=decks.STAGE, **fields)
         return spice.run(deck, self.folder, name)
 
     def path(self, name):

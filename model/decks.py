@@ -36,6 +36,15 @@ xlvl1 vdd dvdd 0 d1 t1 sukha_lvl
 xlvl0 vdd dvdd 0 d0 t0 sukha_lvl
 """
 
+# Output core with the comparator and DAC that load it, and ammeters in the array supply pins
+STAGE = """xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+xicmp vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
+xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
+ccmp cmp 0 10f
+vpo vdd vddo 0
+vno vsso 0 0
+"""
+
 # The whole channel as the core wires it, with a 0 V source between the output and the feedback
 # block. It is a short for DC and transients and breaks the loop for AC.
 CORE = """vmid vmid 0 {vdd/2}
@@ -58,15 +67,7 @@ rclk clkdrive clk 1k
 xfb in inn fb vdd 0 run sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
-xicmp vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
-xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
-ccmp cmp 0 10f
-
-* ammeters in the array supply pins
-vpo vdd vddo 0
-vno vsso 0 0
-"""
+""" + STAGE
 
 # comparator alone, clock parked high so the latch stays in reset
 COMPARATOR = """Sukha-drive model: comparator threshold
@@ -256,15 +257,10 @@ AMPLIFIER_NOISE = """Sukha-drive model: amplifier noise as a follower
 vsignal vcm vmid dc 0 ac 1
 rload out vmid 32
 cload out vmid 100p
-vclk clk 0 0
+vclk clkdrive 0 0
+rclk clkdrive clk 1k
 xota vdd 0 vcm out gp gn out vbn vbnc vbp vbpc sukha_ota
-xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
-xicmp vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
-xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
-ccmp cmp 0 10f
-vpo vdd vddo 0
-vno vsso 0 0
-
+{stage}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -289,17 +285,14 @@ cvcm vcm 0 1u
 vsignal in vmid dc 0 ac 1
 rload out vmid 32
 cload out vmid 100p
-vdone run 0 {{vdd}}
-vclk clk 0 0
+vdone donedrive 0 {{dvdd}}
+rdone donedrive done_in 1k
+xlvldone vdd dvdd 0 done_in run sukha_lvl
+vclk clkdrive 0 0
+rclk clkdrive clk 1k
 xfb in inn out vdd 0 run sukha_fb
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
-xicmp vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
-xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
-ccmp cmp 0 10f
-vpo vdd vddo 0
-vno vsso 0 0
-
+{stage}
 .control
 op
 noise v(out) vsignal dec 50 20 20k
