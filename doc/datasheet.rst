@@ -109,7 +109,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the run of ``signoff run signoff/sukha.toml`` and ``signoff run
-signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit 6ed482e on 2026-12-25. Both ended
+signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit 3419766 on 2026-12-25. Both ended
 SIGNOFF PASS. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives high) and ff_hot (ff,
 3.6 V, 85 C, passives low). Typical is tt. Where a row sets mismatch, the worst is over 5 fixed seeds at
 both supplies of every corner. "Extracted core" means sukha_out from its extracted layout (capacitance

@@ -66,7 +66,7 @@ Results
 -------
 
 The figures below are those that the model bench printed in the run of ``signoff run
-signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit 6ed482e on 2026-12-25.
+signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit 3419766 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ simulated from its extracted netlist.
 ## Results
 
 The figures below come from the runs of `signoff run signoff/sukha.toml` and `signoff run
-signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit 6ed482e on 2026-12-25, in 14 min 39 s
+signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit 3419766 on 2026-12-25, in 15 min 13 s
 on 8 cores. Both ended SIGNOFF PASS, the first with all 23 rows met and nothing pending. "Extracted core" means that sukha_out was simulated from its extracted layout (capacitance only) and
 every other block from its schematic. Worst is the worst value over the corners, supplies and mismatch
 samples that the row sets.
