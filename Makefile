@@ -46,8 +46,8 @@ $(VENV)/done:
 unit: setup
 	$(VENV)/bin/python -m pytest tests
 
-# Whole driver at the typical corner
-main: rtl
+# Whole driver at the typical corner, on the drawn output core
+main: rtl layout
 	signoff sim signoff/sukha.toml startup --corner tt
 	signoff sim signoff/sukha.toml drive --corner tt
 

@@ -1,45 +1,81 @@
-* sukha_out alone: array current against 100 times the sense current, at the quiescent point
+Sukha-drive array: sense ratio of the drawn output core in the driver, unmuted at the nominal code
 
-.param iflo=7.0u itrim=3.0u ibranch=42u
+.include ../circuit/sukha_core.spice
+.include ../circuit/sukha_bias.spice
+.include ../circuit/sukha_fb.spice
+.include ../circuit/sukha_ota.spice
+.include ../circuit/sukha_icmp.spice
+.include ../circuit/sukha_dac.spice
+.include ../circuit/sukha_lvl.spice
 
-* supplies, with ammeters in the array supply pins
+* supplies, reference and load
 vvdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vmid vmid 0 {vdd/2}
+* vcm from the codec's 2 x 50 kohm divider, settled, with no capacitor
+rvcm vmid vcm 25k
+iiref vdd iref 10u
+rrefpar vdd iref 100meg
+rload out vmid 32
+cload out vmid 100p
+
+* ammeters in the array supply pins
 vpo vdd vddo 0
 vno vsso 0 0
 
-* output and sense drains at mid-supply
-vout out 0 {vdd/2}
-vsp sp 0 {vdd/2}
-vsn sn 0 {vdd/2}
+* codec output at zero signal
+rsource vmid in 100
 
-* replica stacks fed as the DAC feeds them at the nominal code
-ifp fp 0 {iflo}
-irp rp 0 {itrim}
-ifn vdd fn {iflo}
-irn vdd rn {itrim}
+* nominal code 01010, dvdd levels through 1 kohm
+vd4 d4drive 0 0
+vd3 d3drive 0 {dvdd}
+vd2 d2drive 0 0
+vd1 d1drive 0 {dvdd}
+vd0 d0drive 0 0
+rd4 d4drive d4 1k
+rd3 d3drive d3 1k
+rd2 d2drive d2 1k
+rd1 d1drive d1 1k
+rd0 d0drive d0 1k
 
-* Floating pair branch as the OTA feeds it. The sink on gn also takes back
-* whatever current out carries, which is what the amplifier's loop does at DC:
-* the pair is the only path from gp to gn, so the operating point has no output
-* current and each array carries the quiescent current.
-igp vdd gp {ibranch}
-ign gn 0 {ibranch}
-fgn 0 gn vout 1
+* Clock parked high, so the latch rests in reset with its tail off and the operating point has no
+* deciding latch in it. The level reaches neither sp nor sn.
+vclk clkdrive 0 {dvdd}
+rclk clkdrive clk 1k
 
-xdut 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+* Calibration done, so the input is not muted. This is the state in which the calibrated quiescent
+* current is measured.
+vdone donedrive 0 {dvdd}
+rdone donedrive done_in 1k
+
+xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done_in sukha_core
+ccmp cmp 0 10f
 
 .control
 op
-* each replica unit carries the floating copy's current plus the trim
-let replica = @ifp[dc] + @irp[dc]
-let p_sense = i(vsp)
-let n_sense = -i(vsn)
-let p_array = i(vpo) - p_sense - replica
-let n_array = i(vno) - n_sense - replica
-let p_ratio_err_pct = abs(p_array / (100 * p_sense) - 1) * 100
-let n_ratio_err_pct = abs(n_array / (100 * n_sense) - 1) * 100
+
+* sense units and replica stacks, which share the array supply pins
+let p_sense = @m.xdut.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
+let n_sense = @m.xdut.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]
+let replica_p = @m.xdut.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
+let replica_n = @m.xdut.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+* array currents and their ratios
+let p_array = i(vpo) - p_sense - replica_p
+let n_array = i(vno) - n_sense - replica_n
+let p_ratio_pct = (p_array / (100 * p_sense) - 1) * 100
+let n_ratio_pct = (n_array / (100 * n_sense) - 1) * 100
+let p_ratio_err_pct = abs(p_ratio_pct)
+let n_ratio_err_pct = abs(n_ratio_pct)
 let p_array_ma = p_array * 1e3
 let n_array_ma = n_array * 1e3
-print p_array_ma n_array_ma p_ratio_err_pct n_ratio_err_pct
+
+* sense drains against out
+let sp_out_mv = (v(xdut.sp) - v(out)) * 1e3
+let sn_out_mv = (v(xdut.sn) - v(out)) * 1e3
+let out_mv = (v(out) - v(vmid)) * 1e3
+print p_array_ma n_array_ma p_ratio_pct n_ratio_pct p_ratio_err_pct n_ratio_err_pct sp_out_mv sn_out_mv out_mv
+quit
 .endc
+
 .end

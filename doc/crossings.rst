@@ -75,7 +75,8 @@ runs are outside CI.
      - start-up from the supply ramp, calibration and idle current
    * - sukha_out
      - array
-     - array current over 100 times the sense current at the quiescent point
+     - array current over 100 times the sense current at the quiescent point, with the comparator, the
+       amplifier and the DAC around the drawn core
    * - every analog block
      - model
      - the model's calibrated current against the transistor search, and its THD

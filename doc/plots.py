@@ -197,7 +197,7 @@ def plot_iq_code(runs, out, thd_csv):
               label=f"model's code {data['code_model']}, {data['iq_model_trim_ma']:.3f} mA")
     axis.plot([data["code_core"]], [data["iq_core_trim_ma"]], "D", color="C1", markersize=6,
               markeredgecolor="k", markeredgewidth=0.5,
-              label=f"transistor search's code {data['code_core']}, {data['iq_core_trim_ma']:.3f} mA")
+              label=f"driver's calibration, code {data['code_core']}, {data['iq_core_trim_ma']:.3f} mA")
     axis.set_xlim(-0.5, 31.5)
     axis.xaxis.set_major_locator(matplotlib.ticker.MultipleLocator(4))
     axis.set_xlabel("trim code", fontsize=8.5)

@@ -6,13 +6,12 @@ import sys
 
 import numpy as np
 
-from . import decks, distortion, noise, quiescent, spice
+from . import decks, distortion, fixture, noise, quiescent, spice
 
 FUNDAMENTAL_HZ = 1e3
 PEAK_V = 0.8
 HARMONICS = 10
 NOMINAL_CODE = 10
-FIXED_SENSE_A = 9e-6
 # input ramp, down to -1.2 V and then up to +1.2 V
 RAMP = "dc 0 PWL(0 0 20u -1.2 120u 1.2)"
 RAMP_START_S = 22e-6
@@ -31,50 +30,187 @@ class Corner:
             self.netlist = environment["SIGNOFF_NETLIST"]
             self.folder = environment["SIGNOFF_DIR"]
             self.kelvin = float(environment["SIGNOFF_TEMP"]) + 273.15
+            self.dvdd = float(environment["SIGNOFF_DVDD"])
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set") from None
-        except ValueError:
-            raise BenchError(f"SIGNOFF_TEMP is {environment['SIGNOFF_TEMP']!r}") from None
+        except ValueError as error:
+            raise BenchError(f"SIGNOFF_TEMP or SIGNOFF_DVDD is not a number: {error}") from None
+        # signoff leaves the seed empty at the corner itself and numbers the mismatch samples
+        self.sample = environment.get("SIGNOFF_SEED", "") != ""
+        self.draws = {}
+        self._probes = None
+
+    @property
+    def probes(self):
+        if self._probes is None:
+            try:
+                with open(self.netlist) as handle:
+                    self._probes = fixture.draw_probes(handle.read())
+            except OSError as error:
+                raise BenchError(f"can't read {self.netlist}: {error.strerror}") from None
+        return self._probes
 
     def simulate(self, name, template, **fields):
         deck = template.format(header=self.header, netlist=self.netlist, folder=self.folder,
                                supplies=decks.SUPPLIES, stage=decks.STAGE, **fields)
         return spice.run(deck, self.folder, name)
 
+    def simulate_block(self, name, title, exposed=(), cut=None, clock="0", lines="", control=""):
+        """A block deck on the driver's own core, which also prints the probes of its draws."""
+        core, ports = fixture.core(exposed, cut)
+        extra = ports[len(fixture.core_instances()["ports"]):]
+        output = self.simulate(name, decks.BLOCK, title=title, fixture=core,
+                               board=decks.board(extra, clock), lines=lines, control=control,
+                               draws=fixture.probe_lines(self.probes))
+        return Found(self, name, output)
+
+    def record_draws(self, name, values):
+        self.draws[name] = {probe: values[probe] for probe in self.probes}
+
+    def check_draws(self):
+        """Every deck saw the same mismatch draws as the driver's deck."""
+        reference = self.draws.get("driver")
+        if reference is None:
+            raise BenchError("the driver's deck printed no draws")
+        for name, draws in self.draws.items():
+            differ = [probe for probe, value in draws.items() if value != reference[probe]]
+            if differ:
+                raise BenchError(f"the {name} deck's mismatch draws differ from the driver's at "
+                                 + ", ".join(differ))
+
     def path(self, name):
         return os.path.join(self.folder, name)
 
 
+class Found:
+    """What a block deck printed, with its draws put on record."""
+
+    def __init__(self, corner, name, output):
+        self.corner = corner
+        self.name = name
+        self.output = output
+        corner.record_draws(name, spice.values(output, list(corner.probes), name))
+
+    def values(self, names):
+        return spice.values(self.output, names, self.name)
+
+
+# latched comparator: the other sense current fixed, the search range about its threshold
+FIXED_SENSE_A = 9e-6
+CROSSING_LOW_A = 9.5e-6
+CROSSING_HIGH_A = 14e-6
+CROSSING_STEPS = 12
+# extra trim currents for the output stage, reaching past both ends of the DAC's range
+STAGE_TRIMS_A = [-0.7e-6, 2.3e-6, 5.3e-6, 8.3e-6, 10.3e-6]
+NEAR_PASSES = 3
+
+
 def comparator(corner):
-    output = corner.simulate("comparator", decks.COMPARATOR, fixed=FIXED_SENSE_A,
-                             start=10.5e-6, stop=12.5e-6, step=10e-9)
-    found = spice.values(output, ["p_crossing", "n_crossing"], "comparator")
-    return quiescent.comparator_from_crossings(FIXED_SENSE_A, found["p_crossing"], found["n_crossing"])
+    """Reference, mirror and polarity of the latched decision, from its own block deck."""
+    found = corner.simulate_block(
+        "comparator", "latched comparator decisions",
+        exposed=["sp", "sn"], cut={"xicmp": {"sp": "sp_test", "sn": "sn_test"}},
+        clock=decks.STROBE.format(dvdd=corner.dvdd),
+        lines=decks.COMPARATOR_LINES,
+        control=decks.comparator_control(corner.dvdd, NOMINAL_CODE, FIXED_SENSE_A, CROSSING_LOW_A,
+                                         CROSSING_HIGH_A, CROSSING_STEPS))
+    found = found.values(["p_low_high", "p_high_high", "p_crossing",
+                          "n_low_high", "n_high_high", "n_crossing"])
+    polarity = {side: quiescent.polarity_from_ends(found[f"{side}_low_high"], found[f"{side}_high_high"])
+                for side in "pn"}
+    if polarity["p"] != polarity["n"]:
+        raise BenchError("the latch decides with one polarity for the P current and the other for the N")
+    return quiescent.comparator_from_crossings(FIXED_SENSE_A, found["p_crossing"], found["n_crossing"],
+                                               polarity["p"])
 
 
 def dacs(corner):
     """Replica stack currents of the P and N sides at code 0 and at each lone bit."""
-    output = corner.simulate("dac", decks.DAC, code=decks.code_lines(0))
+    found = corner.simulate_block("dac", "trim DAC into the replica stacks, arrays held off",
+                                  exposed=["gp", "gn"], lines=decks.DAC_LINES,
+                                  control=decks.dac_control(corner.dvdd))
     names = [f"replica_{side}_{point}" for side in "pn"
              for point in ["zero"] + [f"bit{bit}" for bit in range(5)]]
-    found = spice.values(output, names, "dac")
-    return [quiescent.dac_from_bits(found[f"replica_{side}_zero"],
-                                    [found[f"replica_{side}_bit{bit}"] for bit in range(5)])
+    values = found.values(names)
+    return [quiescent.dac_from_bits(values[f"replica_{side}_zero"],
+                                    [values[f"replica_{side}_bit{bit}"] for bit in range(5)])
             for side in "pn"]
 
 
-IQ = "(i(vpo) + i(vno) - ($sense_p) - ($sense_n) - ($replica_p) - ($replica_n)) / 2"
+def stage_points(corner, name, trims):
+    """Copy, array and sense currents of both sides at code 0 with each pair of extra trim
+    currents (P, N), muted and running."""
+    found = corner.simulate_block(name, "output stage against its replica current",
+                                  exposed=["rp", "rn"], lines=decks.STAGE_LINES,
+                                  control=decks.stage_control(corner.dvdd, trims))
+    points = {}
+    for side in "pn":
+        for quantity in ("copy", "array", "sense"):
+            for mode in ("muted", "running"):
+                labels = [f"{quantity}_{side}_{mode}{index}" for index in range(len(trims))]
+                values = found.values(labels)
+                points[side, quantity, mode] = [values[label] for label in labels]
+    return points
 
 
-def search(corner):
-    """Channel at the nominal code, the untrimmed current at every code, and the transistor search."""
-    output = corner.simulate("search", decks.SEARCH, code=decks.code_lines(NOMINAL_CODE),
-                             core=decks.core_lines(False, True), code_steps=decks.code_steps(IQ),
-                             sense_p=decks.SENSE_P, sense_n=decks.SENSE_N,
-                             replica_p=decks.REPLICA_P, replica_n=decks.REPLICA_N)
-    names = ["array_p", "array_n", "sensed_p", "sensed_n", "iq_trim", "code_trim"]
-    names += [f"iq_{code}" for code in quiescent.CODES]
-    return spice.values(output, names, "search")
+def sides_from(dac_p, dac_n, coarse, near=None):
+    """Both sides from the coarse points, with the points near the search's decision in place of
+    the coarse ones that fall among them."""
+    sides = []
+    for side, dac in (("p", dac_p), ("n", dac_n)):
+        columns = {key[1:]: list(values) for key, values in coarse.items() if key[0] == side}
+        if near:
+            span = (min(near[side, "copy", "muted"]), max(near[side, "copy", "muted"]))
+            keep = [index for index, copy in enumerate(columns["copy", "muted"])
+                    if not span[0] <= copy <= span[1]]
+            for key in columns:
+                columns[key] = [columns[key][index] for index in keep] + list(near[(side,) + key])
+        sides.append(quiescent.side_from_points(
+            dac, columns["copy", "muted"], columns["array", "muted"], columns["sense", "muted"],
+            columns["copy", "running"], columns["array", "running"]))
+    return sides
+
+
+def model_calibration(corner, threshold, dac_p, dac_n):
+    """The model's search on its output stage and comparator.
+
+    Above the threshold the comparator's summing node rises and squeezes the sense cascodes, so a
+    sense current measured there reads low. That never turns a decision, but a straight line from
+    such a point back across the threshold would, so the stage is measured again at the codes on
+    either side of the decision and those points take over there."""
+    coarse = stage_points(corner, "stage", [(trim, trim) for trim in STAGE_TRIMS_A])
+    side_p, side_n = sides_from(dac_p, dac_n, coarse)
+    code, _ = quiescent.calibrate(side_p, side_n, threshold)
+    for attempt in range(NEAR_PASSES):
+        codes = [near for near in range(code - 1, code + 3) if near in quiescent.CODES]
+        trims = [(dac_p.current(near) - dac_p.current(0), dac_n.current(near) - dac_n.current(0))
+                 for near in codes]
+        near = stage_points(corner, f"stage_near{attempt}", trims)
+        side_p, side_n = sides_from(dac_p, dac_n, coarse, near)
+        settled = code
+        code, iq = quiescent.calibrate(side_p, side_n, threshold)
+        # the decision lies between code and code + 1, so both must be among the new points
+        if code in codes and (code + 1 in codes or code == quiescent.CODES[-1]):
+            return side_p, side_n, code, iq
+    raise BenchError(f"the model's search moved from code {settled} to {code} after "
+                     f"{NEAR_PASSES} passes near its decision")
+
+
+def untrimmed(corner):
+    """Mean array current of the muted core at every code, for the record."""
+    found = corner.simulate_block("untrimmed", "untrimmed current at every code",
+                                  control=decks.untrimmed_control(corner.dvdd))
+    values = found.values([f"iq_{code}" for code in quiescent.CODES])
+    return [values[f"iq_{code}"] for code in quiescent.CODES]
+
+
+def transistor_calibration(corner):
+    """The whole driver's start-up with the logic in the loop, as the startup bench runs it."""
+    deck = decks.driver(corner.header, corner.netlist, corner.probes)
+    output = spice.run(deck, corner.folder, "driver")
+    found = spice.values(output, ["iq_ma", "code_end"] + list(corner.probes), "driver")
+    corner.record_draws("driver", found)
+    return found["iq_ma"] * 1e-3, int(round(found["code_end"]))
 
 
 def loop_table(path):
@@ -137,55 +273,64 @@ def main():
         corner = Corner(os.environ)
         figures = {}
 
-        # quiescent current
+        # quiescent current, the model's from its block decks and the driver's own calibration
         threshold = comparator(corner)
         dac_p, dac_n = dacs(corner)
-        core = search(corner)
-        side_p = quiescent.side_from_operating_point(dac_p, NOMINAL_CODE, core["array_p"], core["sensed_p"])
-        side_n = quiescent.side_from_operating_point(dac_n, NOMINAL_CODE, core["array_n"], core["sensed_n"])
-        code_model, iq_model = quiescent.calibrate(side_p, side_n, threshold)
-        code_core = int(round(core["code_trim"]))
+        side_p, side_n, code_model, iq_model = model_calibration(corner, threshold, dac_p, dac_n)
+        iq_core, code_core = transistor_calibration(corner)
+        corner.check_draws()
+        # gain and ratio where the search decided, among the points measured near it
+        copy_p, copy_n = dac_p.current(code_model), dac_n.current(code_model)
         figures.update({
             "threshold_ua": threshold.reference * 1e6,
             "mirror_n": threshold.mirror,
-            "gain_p": side_p.gain,
-            "gain_n": side_n.gain,
-            "ratio_p": side_p.ratio,
-            "ratio_n": side_n.ratio,
+            "polarity": threshold.polarity,
+            "copy_p_ua": copy_p * 1e6,
+            "copy_n_ua": copy_n * 1e6,
+            "gain_p": side_p.gain(copy_p),
+            "gain_n": side_n.gain(copy_n),
+            "ratio_p": side_p.ratio(copy_p),
+            "ratio_n": side_n.ratio(copy_n),
             "code_model": code_model,
             "code_core": code_core,
             "iq_model_ma": iq_model * 1e3,
-            "iq_core_ma": core["iq_trim"] * 1e3,
-            "iq_error_pct": quiescent.error_pct(iq_model, core["iq_trim"]),
+            "iq_core_ma": iq_core * 1e3,
+            "iq_error_pct": quiescent.error_pct(iq_model, iq_core),
         })
+        record = {
+            "code_model": code_model,
+            "code_core": code_core,
+            "iq_model_trim_ma": figures["iq_model_ma"],
+            "iq_core_trim_ma": figures["iq_core_ma"],
+            "draws": corner.draws,
+        }
 
-        # distortion at the transistors' code
-        stage, loop_gain = transfer(corner, code_core)
-        out = distortion.closed_loop(stage, PEAK_V, loop_gain)
-        figures["stage_gain"] = stage.slope
-        for harmonic in range(2, HARMONICS + 1):
-            figures[f"h{harmonic}_db"] = 20 * np.log10(abs(out[harmonic]) / abs(out[1]))
-            figures[f"loop_{harmonic}k_db"] = 20 * np.log10(abs(loop_gain[harmonic]))
-        figures["thd_db"] = distortion.thd_db(out)
+        # The rows on distortion and noise hold at the corners alone, so the mismatch samples stop here.
+        if not corner.sample:
+            record["codes"] = list(quiescent.CODES)
+            record["iq_model_ma"] = [(side_p.array_current(code) + side_n.array_current(code)) / 2 * 1e3
+                                     for code in quiescent.CODES]
+            record["iq_core_ma"] = [current * 1e3 for current in untrimmed(corner)]
 
-        # noise
-        noise_values, frequency, density = noise_figures(corner, code_core)
-        figures.update(noise_values)
-    except (BenchError, spice.SimulationError, distortion.DistortionError, ValueError, OSError) as error:
+            # distortion at the transistors' code
+            stage, loop_gain = transfer(corner, code_core)
+            out = distortion.closed_loop(stage, PEAK_V, loop_gain)
+            figures["stage_gain"] = stage.slope
+            for harmonic in range(2, HARMONICS + 1):
+                figures[f"h{harmonic}_db"] = 20 * np.log10(abs(out[harmonic]) / abs(out[1]))
+                figures[f"loop_{harmonic}k_db"] = 20 * np.log10(abs(loop_gain[harmonic]))
+            figures["thd_db"] = distortion.thd_db(out)
+
+            # noise
+            noise_values, frequency, density = noise_figures(corner, code_core)
+            figures.update(noise_values)
+            record["noise_frequency_hz"] = frequency.tolist()
+            record["noise_model_nv"] = (np.sqrt(density) * 1e9).tolist()
+    except (BenchError, fixture.FixtureError, spice.SimulationError, distortion.DistortionError,
+            ValueError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
-    record = {
-        "codes": list(quiescent.CODES),
-        "iq_model_ma": [quiescent.quiescent_current(side_p, side_n, code) * 1e3 for code in quiescent.CODES],
-        "iq_core_ma": [core[f"iq_{code}"] * 1e3 for code in quiescent.CODES],
-        "code_model": code_model,
-        "code_core": code_core,
-        "iq_model_trim_ma": figures["iq_model_ma"],
-        "iq_core_trim_ma": figures["iq_core_ma"],
-        "noise_frequency_hz": frequency.tolist(),
-        "noise_model_nv": (np.sqrt(density) * 1e9).tolist(),
-    }
     with open(corner.path("model.json"), "w") as handle:
         json.dump(record, handle, indent=1)
     for name, value in figures.items():

@@ -15,8 +15,7 @@ STOP = "6m"
 def main():
     try:
         corner = bench.Corner(os.environ)
-        core = bench.search(corner)
-        code = int(round(core["code_trim"]))
+        _, code = bench.transistor_calibration(corner)
         stage, loop_gain = bench.transfer(corner, code)
 
         signal = f"dc 0 SIN(0 {INPUT_PEAK_V} {bench.FUNDAMENTAL_HZ:g})"

@@ -1,14 +1,25 @@
 """Block decks of the model. Each is filled with signoff's header and cell netlist for one corner."""
 
+import os
+
+from . import fixture
+
 # Sense and replica currents of the P and N sides, read from the comparator's and the DAC's devices
-SENSE_P = "@m.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id]"
-SENSE_N = "@m.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]"
+SENSE_P = "@m.{at}xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id]"
+SENSE_N = "@m.{at}xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]"
 REPLICA_P = " + ".join(
-    ["@m.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id]"]
-    + [f"@m.xdac.xsink_switch{bit}.msky130_fd_pr__nfet_g5v0d10v5[id]" for bit in range(5)])
+    ["@m.{at}xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id]"]
+    + [f"@m.{{at}}xdac.xsink_switch{bit}.msky130_fd_pr__nfet_g5v0d10v5[id]" for bit in range(5)])
 REPLICA_N = " + ".join(
-    ["@m.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id]"]
-    + [f"@m.xdac.xsource_switch{bit}.msky130_fd_pr__nfet_g5v0d10v5[id]" for bit in range(5)])
+    ["@m.{at}xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id]"]
+    + [f"@m.{{at}}xdac.xsource_switch{bit}.msky130_fd_pr__nfet_g5v0d10v5[id]" for bit in range(5)])
+
+
+def currents(at=""):
+    """Control lines that set the vectors sense_p, sense_n, replica_p and replica_n."""
+    names = {"sense_p": SENSE_P, "sense_n": SENSE_N, "replica_p": REPLICA_P, "replica_n": REPLICA_N}
+    return "\n".join(f"let {name} = {vector.format(at=at)}" for name, vector in names.items()) + "\n"
+
 
 SUPPLIES = """vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -68,123 +79,6 @@ xfb in inn fb vdd 0 run sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 """ + STAGE
-
-# comparator alone, clock parked high so the latch stays in reset
-COMPARATOR = """Sukha-drive model: comparator threshold
-.include {header}
-.include {netlist}
-
-{supplies}vmid mid 0 {{vdd/2}}
-rvcm mid vcm 25k
-cvcm vcm 0 1u
-vclk clkdrive 0 {{dvdd}}
-rclk clkdrive clk 1k
-isp vdd sp dc {fixed}
-isn sn 0 dc {fixed}
-xdut vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
-ccmp cmp 0 10f
-
-.control
-* P sense current swept with the N one fixed, then the other way round
-dc isp {start} {stop} {step}
-let difference = v(xdut.pre_a) - v(xdut.pre_b)
-meas dc p_crossing when difference=0
-print p_crossing
-dc isn {start} {stop} {step}
-let difference = v(xdut.pre_a) - v(xdut.pre_b)
-meas dc n_crossing when difference=0
-print n_crossing
-quit
-.endc
-.end
-"""
-
-# DAC into the replica stacks of the output core, arrays held off
-DAC = """Sukha-drive model: replica currents at each trim bit
-.include {header}
-.include {netlist}
-
-{supplies}{code}vgp gp 0 {{vdd}}
-vgn gn 0 0
-vout out 0 {{vdd/2}}
-vsp sp 0 {{vdd/2}}
-vsn sn 0 {{vdd/2}}
-vpo vdd vddo 0
-vno vsso 0 0
-xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
-xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
-
-.control
-op
-let replica_p_zero = i(vpo)
-let replica_n_zero = i(vno)
-print replica_p_zero replica_n_zero
-foreach bit 0 1 2 3 4
-  alterparam b$bit=1
-  reset
-  op
-  let replica_p_bit$bit = i(vpo)
-  let replica_n_bit$bit = i(vno)
-  print replica_p_bit$bit replica_n_bit$bit
-  alterparam b$bit=0
-end
-quit
-.endc
-.end
-"""
-
-# whole channel: untrimmed currents at every code, then the trim search on the transistors
-SEARCH = """Sukha-drive model: untrimmed currents and the trim search
-.include {header}
-.include {netlist}
-
-{supplies}{code}{core}
-.control
-set sense_p = "{sense_p}"
-set sense_n = "{sense_n}"
-set replica_p = "{replica_p}"
-set replica_n = "{replica_n}"
-
-* muted, as during the search, nominal code 01010
-op
-let array_p = i(vpo) - ($sense_p) - ($replica_p)
-let array_n = i(vno) - ($sense_n) - ($replica_n)
-let sensed_p = $sense_p
-let sensed_n = $sense_n
-let replicated_p = $replica_p
-let replicated_n = $replica_n
-print array_p array_n sensed_p sensed_n replicated_p replicated_n
-
-* untrimmed current at every code, muted
-{code_steps}
-* Trim search, each trial latched by the comparator on a falling clock edge
-foreach bit 4 3 2 1 0
-  alterparam b$bit=0
-end
-foreach bit 4 3 2 1 0
-  alterparam b$bit=1
-  reset
-  tran 10n 1.2u
-  meas tran decision find v(cmp) at=1.2u
-  meas tran supply find v(dvdd) at=1.2u
-  let half = supply / 2
-  set threshold = $&half
-  if decision gt $threshold
-    alterparam b$bit=0
-  end
-end
-
-* calibrated point, input no longer muted
-alterparam calibrated=1
-reset
-op
-let iq_trim = (i(vpo) + i(vno) - ($sense_p) - ($sense_n) - ($replica_p) - ($replica_n)) / 2
-let code_trim = 16 * (v(d4) gt $threshold) + 8 * (v(d3) gt $threshold) + 4 * (v(d2) gt $threshold) + 2 * (v(d1) gt $threshold) + (v(d0) gt $threshold)
-print iq_trim code_trim
-quit
-.endc
-.end
-"""
 
 # Whole channel at the calibrated code. The input ramps over 100 us, slowly enough that the output
 # stage is static, and far quicker to simulate than a DC sweep of the closed loop.
@@ -321,15 +215,6 @@ def core_lines(calibrated, clocked, signal="dc 0"):
             .replace("SIGNAL", signal))
 
 
-def code_steps(quantity):
-    """Control lines that set every trim code in turn and print QUANTITY as iq_CODE."""
-    lines = []
-    for code in range(32):
-        lines += [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(5)]
-        lines += ["reset", "op", f"let iq_{code} = {quantity}", f"print iq_{code}"]
-    return "\n".join(lines)
-
-
 # whole channel at the calibrated code with a sine at the input, for the transistors' own THD
 SINE = """Sukha-drive model check: sine through the channel
 .include {header}
@@ -349,3 +234,177 @@ quit
 .endc
 .end
 """
+
+
+# Decks on the driver's own core (model/fixture.py). The core comes first in each, so that its
+# devices take the same mismatch draws as in the driver.
+
+# The driver's board: supplies, codec source and load, vcm through the codec's 25 kohm, the
+# reference, and the logic's 1 kohm drivers, all at rest
+BOARD = """xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done {extra} model_core
+vvdd vdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+vpo vdd vddo 0
+vno vsso 0 0
+vmid vmid 0 {{vdd/2}}
+rvcm vmid vcm 25k
+iiref vdd iref 10u
+rrefpar vdd iref 100meg
+rsource vmid in 100
+rload out vmid 32
+cload out vmid 100p
+vd4 d4drive 0 0
+vd3 d3drive 0 0
+vd2 d2drive 0 0
+vd1 d1drive 0 0
+vd0 d0drive 0 0
+rd4 d4drive d4 1k
+rd3 d3drive d3 1k
+rd2 d2drive d2 1k
+rd1 d1drive d1 1k
+rd0 d0drive d0 1k
+vdone donedrive 0 0
+rdone donedrive done 1k
+vclk clkdrive 0 {clock}
+rclk clkdrive clk 1k
+ccmp cmp 0 10f
+"""
+
+# first falling edge of the clock at 1 us, as in the driver's search
+STROBE = "PULSE(0 {dvdd} 0.5u 20n 20n 480n 1u)"
+
+BLOCK = """Sukha-drive model: {title}
+.include {header}
+.include {netlist}
+
+{fixture}
+{board}
+{lines}
+.control
+{control}
+{draws}quit
+.endc
+.end
+"""
+
+
+# the core's sense drains held at mid-supply, near where the comparator holds them in the driver,
+# and test currents into the comparator's own sense inputs
+COMPARATOR_LINES = """vsp sp vmid 0
+vsn sn vmid 0
+isp vdd sp_test dc 9u
+isn sn_test 0 dc 9u
+"""
+
+# arrays, sense units and floating pair held off
+DAC_LINES = """vgp gp vddo 0
+vgn gn 0 0
+"""
+
+# extra trim currents, sunk from rp and sourced into rn as the DAC's own are
+STAGE_LINES = """itrim_p rp 0 dc 0
+itrim_n vdd rn dc 0
+"""
+
+
+def board(extra, clock="0"):
+    return BOARD.format(extra=" ".join(extra), clock=clock)
+
+
+def code_alters(code, dvdd):
+    """Control lines that put CODE on the logic's drivers."""
+    return "\n".join(f"alter vd{bit} dc = {dvdd * (code >> bit & 1):g}" for bit in range(5)) + "\n"
+
+
+def dac_control(dvdd):
+    """Replica currents at code 0 and at each lone bit."""
+    lines = [code_alters(0, dvdd), "op", currents("xdut."),
+             "let replica_p_zero = replica_p", "let replica_n_zero = replica_n",
+             "print replica_p_zero replica_n_zero"]
+    for bit in range(5):
+        lines += [code_alters(1 << bit, dvdd), "op", currents("xdut."),
+                  f"let replica_p_bit{bit} = replica_p", f"let replica_n_bit{bit} = replica_n",
+                  f"print replica_p_bit{bit} replica_n_bit{bit}"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_control(dvdd, trims):
+    """Array, sense and copy currents with each pair of extra trim currents (P, N), muted and then
+    running."""
+    lines = [code_alters(0, dvdd)]
+    for mode, done in (("muted", 0), ("running", dvdd)):
+        lines.append(f"alter vdone dc = {done:g}")
+        for index, (trim_p, trim_n) in enumerate(trims):
+            lines += [f"alter itrim_p dc = {trim_p:.6g}", f"alter itrim_n dc = {trim_n:.6g}", "op",
+                      currents("xdut.")]
+            for side, pin, trim in (("p", "vpo", trim_p), ("n", "vno", trim_n)):
+                copy, array, sense = (f"{name}_{side}_{mode}{index}" for name in ("copy", "array", "sense"))
+                lines += [f"let {copy} = replica_{side} + {trim:.6g}",
+                          f"let {array} = i({pin}) - sense_{side} - {copy}",
+                          f"let {sense} = sense_{side}",
+                          f"print {copy} {array} {sense}"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_control(dvdd, code, fixed, low, high, steps):
+    """Latched decisions: each sense current in turn, the other at FIXED, searched by bisection
+    between LOW and HIGH. Each trial starts from rest and is latched on the first falling clock edge.
+
+    Every analysis opens a plot of its own, so the search keeps its bounds in variables."""
+    half = f"{dvdd / 2:g}"
+    lines = [code_alters(code, dvdd), f"alter isp dc = {fixed:g}", f"alter isn dc = {fixed:g}"]
+    for side, source in (("p", "isp"), ("n", "isn")):
+        def trial(value):
+            return [f"alter {source} dc = {value}", "tran 10n 1.2u", "meas tran decision find v(cmp) at=1.2u"]
+        lines += [*trial(f"{low:g}"), f"let {side}_low_high = decision gt {half}", f"print {side}_low_high",
+                  *trial(f"{high:g}"), f"let {side}_high_high = decision gt {half}", f"print {side}_high_high",
+                  f'set high_end = "$&{side}_high_high"',
+                  f"set lo = {low:g}", f"set hi = {high:g}",
+                  f"repeat {steps}", "let middle = ($lo + $hi) / 2", 'set trial = "$&middle"',
+                  *trial("$trial"),
+                  f"if (decision gt {half}) eq $high_end", "set hi = $trial", "else", "set lo = $trial",
+                  "end", "end",
+                  f"let {side}_crossing = ($lo + $hi) / 2", f"print {side}_crossing",
+                  f"alter {source} dc = {fixed:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def untrimmed_control(dvdd):
+    """Mean array current of the muted core at every code."""
+    lines = []
+    for code in range(32):
+        lines += [code_alters(code, dvdd), "op", currents("xdut."),
+                  f"let iq_{code} = (i(vpo) + i(vno) - sense_p - sense_n - replica_p - replica_n) / 2",
+                  f"print iq_{code}"]
+    return "\n".join(lines) + "\n"
+
+
+STARTUP = os.path.join(fixture.ROOT, "benches", "startup.sp")
+HARNESS = os.path.join(fixture.ROOT, "benches", "harness.inc")
+CORE_INCLUDE = ".include ../circuit/sukha_core.spice"
+HARNESS_INCLUDE = ".include harness.inc"
+
+
+def driver(header, netlist, probes, root=fixture.ROOT):
+    """The startup bench's own deck and harness, with signoff's header and netlist as signoff gives
+    them to it, and the probes of its draws printed at the end."""
+    try:
+        with open(STARTUP) as handle:
+            lines = handle.read().splitlines()
+        with open(HARNESS) as handle:
+            harness = handle.read().replace("$ROOT", root)
+    except OSError as error:
+        raise fixture.FixtureError(f"can't read the startup bench: {error}") from None
+    for expected in (CORE_INCLUDE, HARNESS_INCLUDE, "quit"):
+        if lines.count(expected) != 1:
+            raise fixture.FixtureError(f"{STARTUP} does not hold the line {expected!r} exactly once")
+    body = []
+    for line in lines[1:]:
+        if line == CORE_INCLUDE:
+            line = f".include {os.path.join(root, 'circuit', 'sukha_core.spice')}"
+        elif line == HARNESS_INCLUDE:
+            line = harness
+        elif line == "quit":
+            line = fixture.probe_lines(probes) + line
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"

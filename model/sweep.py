@@ -28,12 +28,12 @@ def point(stage, frequency, gain, level_vpp, fundamental_hz):
 
 
 def run_corner():
-    """Command bench: search, transfer and loop gain at this corner, then both sweeps."""
+    """Command bench: calibration, transfer and loop gain at this corner, then both sweeps."""
     try:
         corner = bench.Corner(os.environ)
         name = os.environ.get("SIGNOFF_CORNER", "unknown")
-        core = bench.search(corner)
-        stage, _ = bench.transfer(corner, int(round(core["code_trim"])))
+        _, code = bench.transistor_calibration(corner)
+        stage, _ = bench.transfer(corner, code)
         frequency, gain = bench.wide_loop(corner)
     except (bench.BenchError, bench.spice.SimulationError, distortion.DistortionError, ValueError,
             OSError) as error:

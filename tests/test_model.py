@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model import bench, distortion, noise, quiescent, spice, sweep  # noqa: E402
+from model import bench, decks, distortion, fixture, noise, quiescent, spice, sweep  # noqa: E402
 
 
 # static transfer and harmonics
@@ -106,6 +106,19 @@ def dac(zero=7e-6, unit=0.3e-6):
     return quiescent.dac_from_bits(zero, [zero + unit * 2 ** bit for bit in range(5)])
 
 
+def side(gain=100.0, ratio=100.0, running=None, converter=None):
+    flat = quiescent.flat
+    return quiescent.Side(converter or dac(), flat(gain), flat(ratio), flat(running or gain))
+
+
+# Hand case: copy 7 uA + 0.3 uA a code, gain and ratio 100, mirror 1, reference 2 x 1.015 x 10 uA.
+# The latch decides high once 2 (7 + 0.3 c) uA passes 20.3 uA, above c = 10.5, so the search keeps
+# code 10 and leaves 100 x 10 uA.
+KNOWN_CODE = 10
+KNOWN_IQ = 1.0e-3
+REFERENCE = 2 * 1.015 * 10e-6
+
+
 def test_dac_is_binary():
     converter = dac()
     assert converter.current(0) == pytest.approx(7e-6)
@@ -115,16 +128,52 @@ def test_dac_is_binary():
         converter.current(32)
 
 
+def test_hand_case_gives_its_known_code_and_current():
+    code, current = quiescent.calibrate(side(), side(), quiescent.Comparator(REFERENCE, 1.0))
+    assert code == KNOWN_CODE
+    assert current == pytest.approx(KNOWN_IQ)
+
+
+@pytest.mark.parametrize("ratio, reference", [(110.0, REFERENCE), (100.0, 1.1 * REFERENCE),
+                                              (90.0, REFERENCE), (100.0, 0.9 * REFERENCE)])
+def test_a_wrong_ratio_or_threshold_moves_the_calibrated_current(ratio, reference):
+    # 10% on either moves the current by about 9%, which the 5% agreement row must refuse
+    _, current = quiescent.calibrate(side(ratio=ratio), side(ratio=ratio),
+                                     quiescent.Comparator(reference, 1.0))
+    assert quiescent.error_pct(current, KNOWN_IQ) > 5
+
+
+@pytest.mark.parametrize("gain, code", [(110.0, 7), (90.0, 14)])
+def test_a_wrong_gain_moves_the_code_and_the_search_absorbs_it(gain, code):
+    # a gain error reaches the sense units too, so the search takes it back within a step
+    found, current = quiescent.calibrate(side(gain=gain), side(gain=gain),
+                                         quiescent.Comparator(REFERENCE, 1.0))
+    assert found == code
+    assert found != KNOWN_CODE
+    assert quiescent.error_pct(current, KNOWN_IQ) < 3
+
+
+def test_running_gain_sets_the_current_but_not_the_code():
+    code, current = quiescent.calibrate(side(running=101.0), side(running=101.0),
+                                        quiescent.Comparator(REFERENCE, 1.0))
+    assert code == KNOWN_CODE
+    assert current == pytest.approx(1.01 * KNOWN_IQ)
+
+
+def test_an_inverted_latch_sends_the_search_to_the_top():
+    code, current = quiescent.calibrate(side(), side(), quiescent.Comparator(REFERENCE, 1.0, -1))
+    assert code == 31
+    assert current == pytest.approx(100 * 16.3e-6)
+
+
 @pytest.mark.parametrize("untrimmed, expected", [(0.80, 18), (1.00, 10), (1.25, 3)])
 def test_search_finds_the_code_just_under_the_reference(untrimmed, expected):
     # the array carries 100 times the copy, scaled so that code 10 gives UNTRIMMED mA
-    converter = dac()
-    side = quiescent.Side(converter, 100 * untrimmed, 100.0)
-    comparator = quiescent.Comparator(2 * 1.015 * 10e-6, 1.0)
-    code, current = quiescent.calibrate(side, side, comparator)
+    part = side(gain=100 * untrimmed)
+    code, current = quiescent.calibrate(part, part, quiescent.Comparator(REFERENCE, 1.0))
     assert code == expected
     assert current < 1.015e-3
-    assert side.array_current(code + 1) > 1.015e-3 or code == 31
+    assert part.array_current(code + 1) > 1.015e-3 or code == 31
 
 
 def test_search_clears_a_bit_on_a_high_decision():
@@ -133,18 +182,32 @@ def test_search_clears_a_bit_on_a_high_decision():
     assert quiescent.search(lambda trial: trial > 20) == 20
 
 
-def test_comparator_from_crossings_recovers_mirror_and_reference():
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_comparator_from_crossings_recovers_mirror_reference_and_polarity(polarity):
     reference, mirror, fixed = 20.3e-6, 1.02, 9e-6
     p_crossing = reference - mirror * fixed
     n_crossing = (reference - fixed) / mirror
-    found = quiescent.comparator_from_crossings(fixed, p_crossing, n_crossing)
+    found = quiescent.comparator_from_crossings(fixed, p_crossing, n_crossing, polarity)
     assert found.reference == pytest.approx(reference)
     assert found.mirror == pytest.approx(mirror)
+    assert found.decides_high(11.5e-6, 9e-6) == (polarity == 1)
+    assert found.decides_high(11.0e-6, 9e-6) == (polarity == -1)
 
 
 def test_comparator_from_crossings_refuses_a_swapped_pair():
     with pytest.raises(ValueError):
         quiescent.comparator_from_crossings(9e-6, 11.3e-6, 6.7e-6)
+
+
+@pytest.mark.parametrize("low, high, polarity", [(0, 1, 1), (1, 0, -1)])
+def test_polarity_from_the_decisions_at_both_ends(low, high, polarity):
+    assert quiescent.polarity_from_ends(low, high) == polarity
+
+
+@pytest.mark.parametrize("low, high", [(0, 0), (1, 1)])
+def test_a_latch_stuck_over_its_range_is_refused(low, high):
+    with pytest.raises(ValueError, match="both ends"):
+        quiescent.polarity_from_ends(low, high)
 
 
 @pytest.mark.parametrize("model, transistors", [(1.03e-3, 1.0e-3), (1.0e-3, 1.03e-3)])
@@ -153,12 +216,161 @@ def test_error_is_a_size_in_both_orders(model, transistors):
     assert quiescent.error_pct(model, transistors) > 0
 
 
-def test_side_from_operating_point():
-    side = quiescent.side_from_operating_point(dac(), 10, 1.0e-3, 10.1e-6)
-    assert side.gain == pytest.approx(100.0)
-    assert side.ratio == pytest.approx(1.0e-3 / 10.1e-6)
+def test_curve_is_straight_between_points_and_past_the_ends():
+    curve = quiescent.Curve((10e-6, 20e-6, 30e-6), (100.0, 102.0, 101.0))
+    assert curve(15e-6) == pytest.approx(101.0)
+    assert curve(25e-6) == pytest.approx(101.5)
+    assert curve(5e-6) == pytest.approx(99.0)
+    assert curve(40e-6) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("copy, value", [((1e-6,), (1.0,)), ((2e-6, 1e-6), (1.0, 1.0)),
+                                         ((1e-6, 2e-6), (1.0, -1.0)), ((1e-6, 2e-6), (1.0,))])
+def test_curve_refuses_short_unsorted_or_negative_points(copy, value):
     with pytest.raises(ValueError):
-        quiescent.side_from_operating_point(dac(), 10, 1.0e-3, -1e-6)
+        quiescent.Curve(copy, value)
+
+
+def test_side_from_points_recovers_gain_and_ratio_in_any_order():
+    copy = [13e-6, 7e-6, 10e-6]
+    array = [99 * current for current in copy]
+    sense = [current / 101 for current in array]
+    running = [100 * current for current in copy]
+    found = quiescent.side_from_points(dac(), copy, array, sense, copy, running)
+    assert found.gain(8e-6) == pytest.approx(99.0)
+    assert found.ratio(12e-6) == pytest.approx(101.0)
+    assert found.running_current(10) == pytest.approx(100 * 10e-6)
+    with pytest.raises(ValueError):
+        quiescent.side_from_points(dac(), copy, array, [-1e-6] * 3, copy, running)
+
+
+def stage_columns(copies, sense_of):
+    """Stage points as the bench reads them, both sides alike."""
+    points = {}
+    for side_name in "pn":
+        for mode in ("muted", "running"):
+            points[side_name, "copy", mode] = list(copies)
+            points[side_name, "array", mode] = [100 * copy for copy in copies]
+            points[side_name, "sense", mode] = [sense_of(copy) for copy in copies]
+    return points
+
+
+def test_points_near_the_decision_take_over_from_a_squeezed_coarse_point():
+    # Past 10.2 uA the squeezed sense rises at half its slope, still above the threshold. The coarse
+    # point at 12.4 uA then bends the line across the threshold and the search lands one code high.
+    # Points at codes 9 to 12 mend it.
+    def sense(copy):
+        return copy if copy <= 10.2e-6 else 10.2e-6 + 0.5 * (copy - 10.2e-6)
+    coarse = stage_columns([6.3e-6, 9.4e-6, 12.4e-6, 15.4e-6, 17.4e-6], sense)
+    comparator = quiescent.Comparator(REFERENCE, 1.0)
+    side_p, side_n = bench.sides_from(dac(), dac(), coarse)
+    assert quiescent.calibrate(side_p, side_n, comparator)[0] == 11
+    near = stage_columns([dac().current(code) for code in range(9, 13)], sense)
+    side_p, side_n = bench.sides_from(dac(), dac(), coarse, near)
+    assert quiescent.calibrate(side_p, side_n, comparator) == (KNOWN_CODE, pytest.approx(KNOWN_IQ))
+
+
+# the core as the block decks hold it
+
+CORE_TEXT = """* test core
+.subckt sukha_core vdd vss a out
+xfirst vdd vss a mid cell_a
+xsecond vdd vss mid out cell_b
+.ends sukha_core
+"""
+
+NETLIST_TEXT = """.subckt cell_a vdd vss in out
+X1 out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X2 out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+.ends cell_a
+.subckt cell_b vdd vss in out
+Xr in out vss sky130_fd_pr__res_high_po w=1 l=2
+Xm out in vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 as=1 w=1 l=1
+.ends cell_b
+"""
+
+
+@pytest.fixture
+def core_file(tmp_path):
+    path = tmp_path / "core.spice"
+    write(path, CORE_TEXT.splitlines())
+    return str(path)
+
+
+def test_fixture_keeps_the_order_and_cuts_one_leaf(core_file):
+    text, ports = fixture.core(exposed=["mid"], cut={"xsecond": {"out": "out_test"}}, path=core_file)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt model_core vdd vss a out mid out_test"
+    assert lines[1] == "xfirst vdd vss a mid cell_a"
+    assert lines[2] == "xsecond vdd vss mid out_test cell_b"
+    assert ports == ["vdd", "vss", "a", "out", "mid", "out_test"]
+
+
+@pytest.mark.parametrize("exposed, cut, word", [(["nowhere"], None, "net"),
+                                                ([], {"xthird": {"a": "b"}}, "leaf"),
+                                                ([], {"xfirst": {"out": "b"}}, "net")])
+def test_fixture_refuses_unknown_nets_and_leaves(core_file, exposed, cut, word):
+    with pytest.raises(fixture.FixtureError, match=word):
+        fixture.core(exposed=exposed, cut=cut, path=core_file)
+
+
+def test_draw_probes_take_each_leafs_last_transistor(core_file):
+    probes = fixture.draw_probes(NETLIST_TEXT, path=core_file)
+    assert probes == {
+        "draw_xfirst": "@m.xdut.xfirst.x2.msky130_fd_pr__pfet_g5v0d10v5[delvto]",
+        "draw_xsecond": "@m.xdut.xsecond.xm.msky130_fd_pr__nfet_g5v0d10v5[delvto]",
+    }
+
+
+def test_draw_probes_refuse_a_missing_cell(core_file):
+    with pytest.raises(fixture.FixtureError, match="cell_b"):
+        fixture.draw_probes(NETLIST_TEXT.split(".ends cell_a")[0] + ".ends cell_a\n", path=core_file)
+
+
+def corner_with_draws(tmp_path, draws):
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_DVDD": "1.8"}
+    corner = bench.Corner(environment)
+    corner._probes = {"draw_xfirst": "a", "draw_xsecond": "b"}
+    for name, values in draws.items():
+        corner.record_draws(name, values)
+    return corner
+
+
+def test_equal_draws_pass_and_one_moved_draw_fails(tmp_path):
+    same = {"draw_xfirst": 1e-3, "draw_xsecond": -2e-3}
+    corner_with_draws(tmp_path, {"driver": same, "dac": dict(same)}).check_draws()
+    moved = {"draw_xfirst": 1e-3, "draw_xsecond": 5e-4}
+    with pytest.raises(bench.BenchError, match="dac deck.*draw_xsecond"):
+        corner_with_draws(tmp_path, {"driver": same, "dac": moved}).check_draws()
+    with pytest.raises(bench.BenchError, match="driver"):
+        corner_with_draws(tmp_path, {"dac": same}).check_draws()
+
+
+def test_sample_runs_are_told_by_the_seed(tmp_path):
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_DVDD": "1.8", "SIGNOFF_SEED": ""}
+    assert not bench.Corner(environment).sample
+    environment["SIGNOFF_SEED"] = "3"
+    assert bench.Corner(environment).sample
+
+
+def test_driver_deck_is_the_startup_bench_with_header_netlist_and_probes():
+    deck = decks.driver("/h.spice", "/n.spice", {"draw_xfirst": "@m.x[delvto]"}, root="/project")
+    lines = deck.splitlines()
+    assert lines[0].startswith("Sukha-drive start-up")
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+    assert ".include /project/circuit/sukha_core.spice" in lines
+    assert "$ROOT" not in deck and "/project/build/rtl/sukha_cal.vvp" in deck
+    assert lines.index("print draw_xfirst") < lines.index("quit")
+
+
+def test_driver_deck_refuses_a_startup_bench_without_its_includes(tmp_path, monkeypatch):
+    path = tmp_path / "startup.sp"
+    write(path, ["Sukha-drive start-up", ".include harness.inc", ".control", "quit", ".endc"])
+    monkeypatch.setattr(decks, "STARTUP", str(path))
+    with pytest.raises(fixture.FixtureError, match="sukha_core"):
+        decks.driver("/h.spice", "/n.spice", {})
 
 
 # noise
@@ -219,7 +431,7 @@ def test_table_refuses_a_missing_file(tmp_path):
 
 
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_DVDD"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err

@@ -1,0 +1,111 @@
+"""The driver's core as the model's block decks hold it, so that each sees the driver's mismatch draws.
+
+ngspice draws a device's mismatch when it expands the device, from one seeded sequence, so a device's
+draw follows the number of draws made before it. A deck that held one block alone would give that
+block other draws than the driver has. Every block deck therefore holds the whole core, its leaves in
+the core's own order and as its first devices, and only rewires the nets that the block is measured at.
+"""
+
+import os
+import re
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORE = os.path.join(ROOT, "circuit", "sukha_core.spice")
+NAME = "model_core"
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")
+
+
+class FixtureError(Exception):
+    pass
+
+
+def subcircuits(text):
+    """Instance lines of each subcircuit in TEXT, by lower-case name, in their order."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = {"ports": [word.lower() for word in words[2:]], "instances": []}
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            # parameters such as w=1 follow the model name
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            found[current]["instances"].append((keyword, nodes[:-1], nodes[-1]))
+    return found
+
+
+def core_instances(path=CORE):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise FixtureError(f"can't read {path}: {error.strerror}") from None
+    core = subcircuits(text).get("sukha_core")
+    if not core or not core["instances"]:
+        raise FixtureError(f"{path} holds no subcircuit sukha_core")
+    return core
+
+
+def core(exposed=(), cut=None, path=CORE):
+    """The core as subcircuit model_core, with inner nets EXPOSED as extra ports, and the pins of some
+    leaves CUT from their nets: cut maps a leaf's instance name to {net: new net}. New nets are
+    exposed too. Returns the subcircuit's text and its ports."""
+    cut = cut or {}
+    original = core_instances(path)
+    ports = list(original["ports"])
+    inner = {net for _, nodes, _ in original["instances"] for net in nodes}
+    for net in exposed:
+        if net not in inner:
+            raise FixtureError(f"the core has no net {net}")
+    names = {name for name, _, _ in original["instances"]}
+    for name, renames in cut.items():
+        if name not in names:
+            raise FixtureError(f"the core has no leaf {name}")
+    extra = [net for net in exposed if net not in ports]
+    lines = []
+    for name, nodes, cell in original["instances"]:
+        renames = cut.get(name, {})
+        for net in renames:
+            if net not in nodes:
+                raise FixtureError(f"leaf {name} has no net {net}")
+        wired = [renames.get(net, net) for net in nodes]
+        extra += [net for net in renames.values() if net not in extra and net not in ports]
+        lines.append(" ".join([name] + wired + [cell]))
+    ports += extra
+    text = "\n".join([f".subckt {NAME} " + " ".join(ports)] + lines + [f".ends {NAME}"])
+    return text + "\n", ports
+
+
+def draw_probes(netlist_text, instance="xdut", path=CORE):
+    """For every leaf of the core, a probe of the mismatch draw (delvto) of its last transistor.
+
+    Draws are made in expansion order, so if any deck made one more or one less draw ahead of a leaf,
+    that leaf's last transistor and every one after it would read differently."""
+    cells = subcircuits(netlist_text)
+    cells.update({name: body for name, body in subcircuits(open(path).read()).items()
+                  if name not in cells})
+    probes = {}
+    for leaf, _, cell in core_instances(path)["instances"]:
+        body = cells.get(cell)
+        if body is None:
+            raise FixtureError(f"the netlist has no subcircuit {cell}")
+        devices = [(name, model) for name, _, model in body["instances"] if TRANSISTOR.match(model)]
+        if not devices:
+            raise FixtureError(f"{cell} holds no g5v0d10v5 transistor")
+        device, model = devices[-1]
+        probes[f"draw_{leaf}"] = f"@m.{instance}.{leaf}.{device}.m{model}[delvto]"
+    return probes
+
+
+def probe_lines(probes):
+    """Control lines that print every probe under its own name."""
+    lines = []
+    for name, vector in probes.items():
+        lines += [f"let {name} = {vector}", f"print {name}"]
+    return "\n".join(lines) + "\n"

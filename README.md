@@ -99,9 +99,9 @@ and 1 kohm drivers.
 | noise | .noise at the nominal code, 20 Hz to 20 kHz, referred to the input | vn_uvrms |
 | icmp | sukha_bias and sukha_icmp, sense currents 0.5% above and then below the threshold | level_pct |
 | sn_loop | sukha_bias and sukha_icmp with sense units at 10 uA, the sn regulation loop opened at its amplifier's gate on a copy of the netlist, loop gain by Tian's double injection | pm_deg, ugf_mhz, dc_gain_db |
-| array (signoff/sukha_out.toml) | sukha_out alone at its quiescent point, fed as the DAC and the OTA feed it | p_ratio_err_pct, n_ratio_err_pct |
+| array (signoff/sukha_out.toml) | the extracted sukha_out in the core with every other block from its schematic, operating point with done high at the nominal code and zero input | p_ratio_pct, n_ratio_pct, p_ratio_err_pct, n_ratio_err_pct, p_array_ma, n_array_ma, sp_out_mv, sn_out_mv, out_mv |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
-| model | block simulations of the DAC, comparator, channel and feedback block, the model's calibrated current, THD and noise from them, and the trim search on the transistors for comparison (doc/model.rst) | iq_error_pct, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, code_model, code_core, vn_model_uvrms, vn_channel_uvrms |
+| model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, and the whole driver's calibration with the logic in the loop as the startup bench runs it; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
 | flow | sukha_cal through the OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | slack_ns, violations |
 
 The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm. vcm is fed from the same
