@@ -196,3 +196,33 @@ The 1 + T law at large swing
   With a strong cubic the third harmonic fell by 1 + 1.09 T rather than 1 + T. The loop works through the
   stage's mean slope over the swing, which is above its small-signal slope. This is what the harmonic
   balance solves for, so the unit test that checks the 1 + T law uses a weak cubic.
+
+The comparator's sweep missed its crossing under mismatch
+  The model first took the comparator's threshold from a DC sweep of one sense current over 10.5 to 12.5 uA,
+  read at the preamplifier's outputs. With mismatch the crossing left that window on one sample at tt
+  ("measure p_crossing ... out of interval"), and the figure never saw the latch at all, so a slip in the
+  latch moved only the transistors. The model now takes each threshold from latched decisions. Each trial
+  starts from rest and is latched on one falling clock edge, and a bisection over 9.5 to 14 uA finds the
+  crossing to 1 nA. The decisions at both ends of that range are taken first, which gives the latch's
+  polarity and stops the bench with its reason when the range holds no threshold.
+
+Block decks drew other mismatch than the driver
+  ngspice draws a device's mismatch from one seeded sequence as it expands the netlist, so a draw follows
+  the number of draws made before it. In scratch decks at seed 1 with mismatch on, the reference device
+  xref_a of sukha_icmp got a delvto of +0.400 mV in the whole core and -0.469 mV in a deck of sukha_bias
+  and sukha_icmp alone. A deck with the core's leaves in the core's order but wired to other nets gave
+  +0.400 mV again, and so did every other device probed. Every block deck of the model therefore holds the
+  whole core as its first devices (model/fixture.py) and only rewires the nets that the block is measured
+  at. Each deck prints the delvto of the last transistor of every leaf, and the bench stops when any of
+  them differs from the driver deck's. In the run of `.ci/run` on a clean clone of commit 3a2ed66, the
+  twelve probes of all five decks agreed at each of the five samples at tt (the last transistor of
+  sukha_bias read +4.71 mV at sample 1 and -3.01 mV at sample 5).
+
+A straight line across the threshold put the model one code high
+  The output stage was first measured at five copy currents from 6.6 to 17.6 uA and the sense ratio drawn
+  straight between them. Above the threshold the comparator's summing node rises through its 200 kohm and
+  squeezes the sense cascodes, so the sense current at 12.6 uA read 3% low and at 15.6 uA 12% low. That
+  never turns a decision by itself, but the line from 9.6 to 12.6 uA crossed the threshold too late, and the
+  model chose code 10 where the driver chose 9 (2.99% apart at tt). The bench now measures the stage again
+  at the DAC's currents for the codes from one below the model's decision to two above, and those points
+  take over there. The same run then gave code 9 for both and 0.007%.

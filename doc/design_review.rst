@@ -215,3 +215,69 @@ column names the run or row that was then made here.
      - The project's pin table and netlists follow the change. The dummies sit on the array supply, the
        n-well of the PMOS array on vddo and the substrate ring on vss.
      - DRC and LVS of sukha_out (signoff/sukha_out.toml)
+
+Review of the drawn core and the model
+--------------------------------------
+
+Once every row of the specification was met, one reviewer with the specification, the plan and the
+project read the drawn core, the model, the faults and the benches, and ran the model bench with
+mismatch. The rows below give the finding, the fix made here and the run or test that now covers it. The
+figures in the last column come from the sign-off run named in the README. None of the fixes changes a
+circuit, a pin or a mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M4
+     - The model took the translinear gain and the sense ratio from the operating point at code 10 of the
+       same channel deck whose transistor search it was compared with, so the two agreed by construction
+       (0.0004% at tt), and the row ran with no mismatch. Run at two mismatch samples at tt and ff_hot,
+       the model bench failed on one sample of each, because its comparator sweep missed the crossing.
+     - the agreement row showed nothing
+     - The model's parameters now come from block decks of its own. The trim DAC drives the replica stacks
+       with the arrays held off, the output stage runs at code 0 with extra trim currents, and the
+       comparator takes test currents at its inputs and latches each trial on a clock edge. Every deck
+       holds the whole core first, in the core's order, so that its devices take the driver's mismatch
+       draws, and prints probes of those draws, which the bench compares with the driver deck's. The
+       transistor figure is the whole driver's start-up with the logic in the loop, from the startup
+       bench's own deck. The locked row model_iq runs at five samples at tt, and the row
+       model_iq_corners at five samples at every corner.
+     - rows model_iq and model_iq_corners, @@MODELIQ@@; row iq_model; unit tests
+       test_a_wrong_ratio_or_threshold_moves_the_calibrated_current,
+       test_a_wrong_gain_moves_the_code_and_the_search_absorbs_it and
+       test_equal_draws_pass_and_one_moved_draw_fails; the design note on the model's mismatch draws
+   * - M5
+     - The model's comparator was the preamplifier's DC crossing, ahead of the latch. The planted fault
+       latch_inputs_swapped then moved the transistors' code alone, and the fault was caught by the
+       agreement row for that reason.
+     - a fault caught for the wrong reason
+     - The model's comparator is its latched decision, with the reference, the mirror gain and the
+       polarity taken from strobed trials. With the latch inputs swapped the decisions invert, and the
+       model's search runs to code 31 as the driver's does. The agreement row can't see such a fault, so
+       the fault now aims at the row iq_model, which holds the model's own calibrated current to the
+       specification's 0.85 to 1.15 mA.
+     - the run of the fault latch_inputs_swapped: code_model 31 at tt, ss_cold and ff_hot (9, 13 and 7
+       without it), iq_model 1.477 to 1.747 mA; unit test test_an_inverted_latch_sends_the_search_to_the_top
+   * - M6
+     - benches/array.sp held sp and sn with ideal sources at out's voltage and closed the floating pair
+       with a current-controlled source, so p_ratio read 4e-5% where the driver leaves -0.8% at ff_hot.
+     - the drawn core's row showed nothing
+     - The array bench now holds the extracted sukha_out in the core with every other block from its
+       schematic. The comparator and bias load sp and sn, the amplifier drives gp and gn in its own loop,
+       the DAC feeds the replica stacks at the nominal code through the level shifters, and vcm comes
+       through 25 kohm. No controlled source is left. Every corner meets 1%, so the circuit stays as it
+       is. The P error follows sp's distance from out, by 0.6% to 0.8% for each 100 mV.
+     - rows p_ratio and n_ratio of signoff/sukha_out.toml: P -0.12%, +0.64% and -0.77% at tt, ss_cold and
+       ff_hot (sp 18 mV below, 84 mV above and 128 mV below out), N under 0.005%
+   * - N1
+     - On a fresh clone the README's first command, ``make main``, failed at once, since it built the
+       logic but not the layout that every whole-driver bench simulates.
+     - the main command was broken
+     - ``make main`` builds the layout before it simulates.
+     - ``make main`` on a fresh clone with an empty HOME, run once (see the README)

@@ -11,23 +11,48 @@ Quiescent current
 -----------------
 
 The P and N sides are modelled alike. The trim DAC is measured into the replica stacks of the output core,
-with the arrays held off (gp at vdd, gn at ground), at code 0 and at each lone bit. The current of the
+with the arrays held off (gp at vddo, gn at ground), at code 0 and at each lone bit. The current of the
 replica's output copy at any code is then
 
     I_r(code) = I_r(0) + sum of b_k w_k
 
 The translinear loop holds each array at the gate voltage of its output copy, so the array carries
-``gain x I_r``. The gain and the sense ratio (array current over sense-unit current) are taken from one
-operating point of the muted channel at the nominal code 01010. The comparator alone is swept twice at DC,
-once in each sense current with the other held at 9 uA, to find where its preamplifier outputs cross. That
-gives the reference and the gain of the N current's mirror, and the latch is taken to decide high when
+``gain x I_r``, and its sense unit carries the array current over the sense ratio. Both come from a deck of
+the output stage at code 0 with extra trim currents sunk from rp and sourced into rn, at five copy currents
+from about 6.6 to 17.6 uA, with the input muted as during the search and again with done high. The sense
+units are loaded by the comparator as in the driver, and gp and gn are driven by the amplifier in its own
+loop. Between the measured points both are taken as straight lines.
 
-    I_sp + mirror x I_sn > reference
+Above the threshold the comparator's summing node rises and squeezes the sense cascodes, so there a
+sense current reads low. That never turns a decision, but a straight line from such a point back across
+the threshold would. The stage is therefore measured once more at the DAC's own currents for the codes
+from one below the model's decision to two above, and those points replace the coarse ones among them. If
+the decision then leaves those codes, the stage is measured again around it, three times at most.
 
-The model runs the same five-bit search on these relations and gives the code and the mean array current.
-The same bench then runs the search on the transistors (each trial latched by the comparator on a clock
-edge, as in the loop bench) and compares the calibrated currents. The row model_iq holds the size of the
-difference to 5%.
+The comparator is modelled by its latched decision. Each trial sets the two sense currents at its inputs,
+starts from rest and is latched on the first falling clock edge, as in the search. With the N current at
+9 uA a bisection over 9.5 to 14 uA finds the P current at which the decision turns, to about 1 nA, and then
+the other way round. The decisions at both ends of the range give the polarity. That gives the reference
+and the gain of the N current's mirror, and the latch decides high when
+
+    polarity x (I_sp + mirror x I_sn - reference) > 0
+
+with polarity +1 as designed. The model runs the same five-bit search on these relations and gives the
+code and the mean array current with done high.
+
+The transistor figure is the whole driver's calibration. The bench runs the startup bench's own deck and
+harness, with the logic in Icarus through d_cosim, a 10 us supply ramp and vcm through 25 kohm, and reads
+its calibrated current and final code. The row model_iq holds the difference between the two currents to
+5% at each corner and at five mismatch samples at each. The row iq_model holds the model's own current to
+the specification's 0.85 to 1.15 mA at each corner.
+
+Every deck draws its own mismatch in ngspice, and a device's draw follows the number of draws made before
+it in the deck. A deck of the comparator alone would thus give the comparator other devices than the
+driver has. Each block deck of the model holds the whole core instead, its leaves in the core's own order
+and as its first devices, and rewires only the nets that it measures the block at (model/fixture.py). The
+comparator deck, for example, cuts sp and sn between sukha_out and sukha_icmp, holds the core's sense
+drains at mid-supply and drives the comparator's inputs from current sources. Each deck prints the delvto
+of the last transistor of every leaf, and the bench stops if any differs from the driver deck's.
 
 Distortion
 ----------
