@@ -50,9 +50,10 @@ bench with no mismatch samples through signoff/crossings/crossings.toml (the dri
 four crossings added). The array figures come from four `signoff sim` runs of the array bench made the same
 day, one for each crossing, through signoff/crossings/crossings_out.toml (the same for sukha_out alone); make
 crossings now runs them too. sukha_out was simulated from its extracted layout, every other block from its
-schematic. The model bench was added later and was run at the four crossings in the same way, with four
-`signoff sim` runs of commit b3389a9 on 2026-12-25. The logs are in build/crossings and are not kept. The
-runs are outside CI.
+schematic. The array bench and the model bench were later rebuilt on the driver's own blocks and were run
+again at the four crossings, each with one `signoff sim` of all four on the tree of commit 3a2ed66 on
+2026-12-25, through the same configurations. Their rows below come from those runs. The logs are in
+build/crossings and are not kept. The runs are outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +80,7 @@ runs are outside CI.
        amplifier and the DAC around the drawn core
    * - every analog block
      - model
-     - the model's calibrated current against the transistor search, and its THD
+     - the model's calibrated current against the whole driver's calibration, and its THD
 
 Results
 -------
@@ -185,20 +186,20 @@ Nothing stopped working and no row was missed at any crossing, so no crossing be
      - 366, 596
      - 1444, 1542
    * - sense ratio error P and N, % (p_ratio and n_ratio, at most 1)
-     - 3e-8, 3e-5
-     - 5e-8, 3e-5
-     - 2e-8, 2e-5
-     - 3e-9, 4e-5
-   * - model's code and transistors' code (model bench)
+     - +0.11, +0.004
+     - -0.43, +0.006
+     - +0.64, +0.005
+     - -0.75, +0.005
+   * - model's code and the driver's calibrated code (model bench)
      - 10, 10
      - 9, 9
      - 13, 13
      - 7, 7
-   * - model against transistors, % (model_iq, at most 5)
-     - 0.011
-     - 0.009
-     - 0.127
-     - 0.137
+   * - model against the driver, % (model_iq, at most 5)
+     - 0.0072
+     - 0.0076
+     - 0.0006
+     - 0.0071
    * - THD at 1 kHz, 1.6 Vpp, dB (thd, at most -60, model)
      - -86.0
      - -82.8
@@ -212,6 +213,8 @@ The line-load margins are lowest with fast transistors and low passives (60 to 6
 pole sits closest to the crossover. The untrimmed current at code 10 spans 0.918 to 1.098 mA over the
 crossings, well inside the trim range, and every search ended between codes 7 and 13.
 
-The sense ratio rows read nearly zero because the runs have no mismatch and the extraction adds
-capacitance only. They show that the drawn ratio is exactly 1:100 at the quiescent point at every crossing,
-and nothing about the spread between parts.
+The P sense ratio follows the distance of sp from out, which the comparator's follower and cascode set
+open loop: 17 mV above out at ss_cold_3v6, 61 mV below at ff_hot_3v0, 85 mV above at ss_cold_rc_low
+and 124 mV below at ff_hot_rc_high. The N side is held within 2 mV of out by its loop. The closest case,
+-0.75% at ff_hot_rc_high, is 0.25% inside the row. The runs have no mismatch, so they
+say nothing about the spread between parts.

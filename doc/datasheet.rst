@@ -109,7 +109,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the run of ``signoff run signoff/sukha.toml`` and ``signoff run
-signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit 3419766 on 2026-12-25. Both ended
+signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit 49a2b8a on 2026-12-25. Both ended
 SIGNOFF PASS. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives high) and ff_hot (ff,
 3.6 V, 85 C, passives low). Typical is tt. Where a row sets mismatch, the worst is over 5 fixed seeds at
 both supplies of every corner. "Extracted core" means sukha_out from its extracted layout (capacitance
@@ -215,17 +215,17 @@ only) and every other block from its schematic. The load is 32 ohm || 100 pF unl
      - reported
      - extracted core
    * - Model against transistors, calibrated current
-     - same code and corner
-     - 0.0004%
-     - 0.14%
+     - model from its block decks, against the whole driver's calibration, 5 samples at every corner
+     - 0.0074%
+     - 0.011%
      - at most 5%
      - model
    * - Sense ratio error
-     - array over 100 times its sense unit, quiescent point
-     - 7e-8% (P), 2e-5% (N)
-     - 4e-5% (N, ff_hot)
+     - array over 100 times its sense unit, quiescent point, sukha_out in the driver
+     - -0.12% (P), 0.004% (N)
+     - -0.77% (P, ff_hot)
      - at most 1%
-     - extracted (sukha_out alone, no mismatch)
+     - extracted core, no mismatch
    * - Comparator level
      - 0.5% above and below the threshold
      - 99.999%
@@ -272,8 +272,8 @@ it wrote, and the THD figures are drawn from ``doc/thd_sweep.csv``.
 
 .. figure:: iq_code.png
 
-   Untrimmed quiescent current against trim code, model and transistors, with the code that each search
-   chose (model bench, tt).
+   Untrimmed quiescent current against trim code, model and transistors, with the code that the model
+   and the driver's calibration chose (model bench, tt).
 
 .. figure:: calibration.png
 
@@ -296,8 +296,9 @@ Not measured
   thd-sweep``). The THD rows and the sweeps are the model's.
 - The noise figures come from .noise with the clock stopped after calibration. ngspice has no periodic
   noise analysis, so the noise of the clocked comparator during calibration is not known.
-- The model rows ran without mismatch. Mismatch was simulated only in the rows that set samples
-  (quiescent current, calibration time, offset and pop), with 5 fixed seeds.
+- Mismatch was simulated only in the rows that set samples (quiescent current, calibration time, offset,
+  pop and the model's agreement), with 5 fixed seeds. The THD, noise and loop rows and the sense ratio
+  rows ran without mismatch.
 - Only sukha_out is drawn. The OTA, bias, comparator, DAC, level shifters and feedback block are simulated
   from their schematics, and the wiring between the blocks is not extracted. Wire resistance is not
   extracted anywhere.

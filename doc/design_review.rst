@@ -248,7 +248,8 @@ circuit, a pin or a mode.
        transistor figure is the whole driver's start-up with the logic in the loop, from the startup
        bench's own deck. The locked row model_iq runs at five samples at tt, and the row
        model_iq_corners at five samples at every corner.
-     - rows model_iq and model_iq_corners, @@MODELIQ@@; row iq_model; unit tests
+     - rows model_iq and model_iq_corners, at most 0.011% over the 15 samples, with the model's code equal
+       to the driver's at every corner and sample; row iq_model; unit tests
        test_a_wrong_ratio_or_threshold_moves_the_calibrated_current,
        test_a_wrong_gain_moves_the_code_and_the_search_absorbs_it and
        test_equal_draws_pass_and_one_moved_draw_fails; the design note on the model's mismatch draws
@@ -280,4 +281,6 @@ circuit, a pin or a mode.
        logic but not the layout that every whole-driver bench simulates.
      - the main command was broken
      - ``make main`` builds the layout before it simulates.
-     - ``make main`` on a fresh clone with an empty HOME, run once (see the README)
+     - ``make main`` on a fresh clone of commit 49a2b8a with an empty HOME, run once in 6 min 37 s on 8
+       cores: rows idle (1.348 mA) and drive_tt (0.358%) met at tt, and iq_cal (0.948 to 1.031 mA) over
+       its 10 runs there

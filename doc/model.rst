@@ -91,7 +91,8 @@ Results
 -------
 
 The figures below are those that the model bench printed in the run of ``signoff run
-signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit 3419766 on 2026-12-25.
+signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit 49a2b8a on 2026-12-25. Gain and
+ratio are given at the copy current of the model's code.
 
 .. list-table::
    :header-rows: 1
@@ -100,34 +101,34 @@ signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit 3419766 on
      - tt
      - ss_cold
      - ff_hot
-   * - Comparator reference (sum of sense currents)
-     - 20.345 uA
-     - 20.339 uA
-     - 20.352 uA
+   * - Comparator reference, latched (sum of sense currents)
+     - 20.294 uA
+     - 20.310 uA
+     - 20.393 uA
    * - N mirror gain of the comparator
-     - 1.0000
-     - 0.9998
-     - 1.0001
+     - 0.998
+     - 0.999
+     - 1.015
    * - Translinear gain, P and N (array over output copy)
      - 99.3, 102.1
-     - 92.5, 94.7
-     - 104.3, 107.5
+     - 92.7, 94.8
+     - 104.4, 107.8
    * - Sense ratio, P and N
-     - 99.88, 100.00
-     - 100.64, 100.01
-     - 99.23, 100.01
-   * - Code, model and transistor search
+     - 99.85, 100.00
+     - 100.70, 100.01
+     - 99.13, 100.01
+   * - Code, model and driver's calibration
      - 9, 9
      - 13, 13
      - 7, 7
-   * - Calibrated current, model and transistors
-     - 0.9884, 0.9884 mA
-     - 0.9960, 0.9973 mA
-     - 1.0025, 1.0039 mA
-   * - iq_error_pct (row model_iq, at most 5%)
-     - 0.0004%
-     - 0.13%
-     - 0.14%
+   * - Calibrated current, model and driver
+     - 0.9883, 0.9884 mA
+     - 0.9973, 0.9973 mA
+     - 1.0039, 1.0039 mA
+   * - iq_error_pct (rows model_iq and model_iq_corners, at most 5%)
+     - 0.0074%
+     - 0.0005%
+     - 0.0058%
    * - Loop gain at 2, 3 and 5 kHz
      - 62.9, 59.6, 55.3 dB
      - 64.1, 60.6, 56.2 dB
@@ -153,11 +154,20 @@ signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit 3419766 on
      - 5.33, 5.34 uVrms
      - 6.14, 6.15 uVrms
 
-The model's calibrated current is within 0.14% of the transistor search, because the translinear gain
-hardly moves with the code. It would part from the transistors where the search itself goes wrong, for
-example with the latch inputs swapped (the planted fault latch_inputs_swapped, which the same run caught
-with errors of 32.5 to 42.6%). These runs have no mismatch, so the rows say nothing of how well the model
-follows a mismatched part.
+The same run held the agreement at five mismatch samples at each corner. Over the 15 samples the
+comparator's reference ran from 19.66 to 20.75 uA and the P sense ratio from 92.9 to 107.3, the spread
+that the sense units' matching gives. The untrimmed parts then needed codes 5 to 15, and at every
+sample the model chose the driver's own code. The calibrated currents ran from 0.953 to 1.030 mA, and
+the model stayed within 0.011% of the driver (tt, sample 4).
+
+The model and the driver agree this closely because at a given code both rest on the same devices with
+the same draws, and the decks differ only in what they leave out: the search's clock and logic, the
+supply ramp and the transient itself. What the row checks is that the model's comparator, DAC and stage
+relations pick the driver's code. A wrong sense ratio or threshold moves the model's current by its own
+size, and a wrong translinear gain moves its code, as the unit tests show. The planted fault
+latch_inputs_swapped turns the latch's decisions round, so the model's comparator takes the opposite
+polarity and its search runs to code 31, as the driver's does. The row iq_model, which holds the model's
+own current to 0.85 to 1.15 mA, then fails with 1.477 to 1.747 mA, in the fault run of the same sign-off.
 
 THD against level and frequency
 -------------------------------

@@ -1,10 +1,4 @@
-"""The driver's core as the model's block decks hold it, so that each sees the driver's mismatch draws.
-
-ngspice draws a device's mismatch when it expands the device, from one seeded sequence, so a device's
-draw follows the number of draws made before it. A deck that held one block alone would give that
-block other draws than the driver has. Every block deck therefore holds the whole core, its leaves in
-the core's own order and as its first devices, and only rewires the nets that the block is measured at.
-"""
+"""The driver's core as the model's block decks hold it."""
 
 import os
 import re
@@ -55,7 +49,11 @@ def core_instances(path=CORE):
 def core(exposed=(), cut=None, path=CORE):
     """The core as subcircuit model_core, with inner nets EXPOSED as extra ports, and the pins of some
     leaves CUT from their nets: cut maps a leaf's instance name to {net: new net}. New nets are
-    exposed too. Returns the subcircuit's text and its ports."""
+    exposed too. Returns the subcircuit's text and its ports.
+
+    ngspice draws each device's mismatch from one seeded sequence as it expands the netlist, so a
+    block alone in a deck would get other draws than in the driver. The leaves therefore keep the
+    core's order, and a deck must place this core ahead of any other kit device."""
     cut = cut or {}
     original = core_instances(path)
     ports = list(original["ports"])

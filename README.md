@@ -32,10 +32,10 @@ simulated from its extracted netlist.
 ## Results
 
 The figures below come from the runs of `signoff run signoff/sukha.toml` and `signoff run
-signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit 3419766 on 2026-12-25, in 15 min 13 s
-on 8 cores. Both ended SIGNOFF PASS, the first with all 23 rows met and nothing pending. "Extracted core" means that sukha_out was simulated from its extracted layout (capacitance only) and
-every other block from its schematic. Worst is the worst value over the corners, supplies and mismatch
-samples that the row sets.
+signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit 49a2b8a on 2026-12-25, in 21 min 18 s
+on 8 cores. Both ended SIGNOFF PASS, the first with all 25 rows met and nothing pending. "Extracted core"
+means that sukha_out was simulated from its extracted layout (capacitance only) and every other block from
+its schematic. Worst is the worst value over the corners, supplies and mismatch samples that the row sets.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ samples that the row sets.
 | thd_stretch (model) | at most -70 dB | -82.6 dB | ff_hot | met (stretch) |
 | noise, input-referred, 20 Hz to 20 kHz | at most 12 uVrms | 6.15 uVrms | ff_hot | met, extracted core |
 | idle, supply current at typical | at most 3 mA | 1.35 mA | tt | met, extracted core |
-| model_iq, model against transistors | at most 5% | 0.14% | ff_hot | met, model and extracted core |
+| model_iq, model against the whole driver's calibration, 5 samples at tt | at most 5% | 0.011% | tt, sample 4 | met, model and extracted core |
 | offset, output offset untrimmed | reported | -5.22 to 1.07 mV | every corner, 30 samples | reported, extracted core |
 | drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.36% | tt | met, extracted core |
 | drive, the same at every corner | at most 2% | 0.41% | ff_hot | met, extracted core |
@@ -70,12 +70,15 @@ The project's own rows, from the same runs:
 | supply_path, calibrated current with 1 ohm in each array supply path | at most 0.3% | 0.027% | ss_cold | met, extracted core |
 | loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.5 dB | ff_hot | met, extracted core |
 | pop, start-up pop, abs(out - vmid) to 5 us after done | reported | 248 to 475 mV | every corner, 30 samples | reported, extracted core |
-| p_ratio, n_ratio, array current over 100 sense currents (sukha_out alone) | at most 1% | 4e-5% | ff_hot | met, extracted |
+| model_iq_corners, the same at 5 samples at every corner | at most 5% | 0.011% | tt, sample 4 | met, model and extracted core |
+| iq_model, the model's own calibrated current | 0.85 to 1.15 mA | 0.988 mA (greatest 1.004) | tt | met, model on the extracted core |
+| p_ratio, n_ratio, array current over 100 sense currents, sukha_out in the driver | at most 1% | 0.77% (P) | ff_hot | met, extracted |
 
 The drawn sukha_out is 22306 um2 with 4018 fF of extracted wiring. It has no DRC error in KLayout's and
 Magic's decks and matches its schematic in LVS (212 devices, 12 ports). All four planted faults were caught:
 sn_miller_small by the row sn_loop_pm (8.8 deg), cal_settle_short by logic_bench (1093 failed checks),
-latch_inputs_swapped by model_iq (32.5 to 42.6%), and sense_drain_on_out by LVS.
+latch_inputs_swapped by iq_model (1.477 to 1.747 mA, the model's code at 31 at every corner, where it
+chose 9, 13 and 7 without the fault), and sense_drain_on_out by LVS.
 
 The model, its checks against the transistors and its THD record against level and frequency are in
 doc/model.rst, and the datasheet in doc/datasheet.rst.
