@@ -2,9 +2,16 @@ Sukha-drive start-up with 100 mV at the input during the search, then idle at ze
 
 .include ../circuit/sukha_core.spice
 
-* codec output 100 mV off mid-supply, falling back over 1 us from 32 us, after done
-bsource insource 0 V = v(vmid) + 0.1 * max(0, min(1, (33u - time) / 1u))
+.param rload=32
+.param dvdd_delay=0
+
+* codec output 100 mV off mid-supply, falling back over 1 us from 36 us, after done
+bsource insource 0 V = v(vmid) + 0.1 * max(0, min(1, (37u - time) / 1u))
 rsource insource in 100
+
+* en tied high, reset released at the end of the ramp
+ben endrive 0 V = v(dvdd)
+vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd})
 
 .include harness.inc
 
@@ -21,7 +28,7 @@ rsource insource in 100
 .save @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
-.tran 10n 45u
+.tran 10n 55u
 
 .control
 set wr_singlescale
@@ -41,12 +48,12 @@ let offset = v(out) - v(vmid)
 let code = 16 * (v(trim4) gt v(dvdd) / 2) + 8 * (v(trim3) gt v(dvdd) / 2) + 4 * (v(trim2) gt v(dvdd) / 2) + 2 * (v(trim1) gt v(dvdd) / 2) + (v(trim0) gt v(dvdd) / 2)
 let sink_headroom = v(xdut.fp) - abs(@m.xdut.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let source_headroom = v(vdd) - v(xdut.fn) - abs(@m.xdut.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-meas tran iq_a avg iq from=40u to=45u
-meas tran idd_a avg i(vvdd) from=40u to=45u
-meas tran vos_v avg offset from=40u to=45u
-meas tran code_end find code at=44u
-meas tran sink_v avg sink_headroom from=40u to=45u
-meas tran source_v avg source_headroom from=40u to=45u
+meas tran iq_a avg iq from=48u to=53u
+meas tran idd_a avg i(vvdd) from=48u to=53u
+meas tran vos_v avg offset from=48u to=53u
+meas tran code_end find code at=52u
+meas tran sink_v avg sink_headroom from=48u to=53u
+meas tran source_v avg source_headroom from=48u to=53u
 let iq_ma = iq_a * 1e3
 let idd_ma = -idd_a * 1e3
 let vos_mv = vos_v * 1e3

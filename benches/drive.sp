@@ -2,9 +2,16 @@ Sukha-drive drive: calibration, then a 10 kHz sine of 1.6 Vpp at the output into
 
 .include ../circuit/sukha_core.spice
 
+.param rload=32
+.param dvdd_delay=0
+
 * codec output: mid-supply, then 0.8 V peak at 10 kHz from 40 us
 bsource insource 0 V = v(vmid) - (time > 40u ? 0.8 * sin(6.283185307e4 * (time - 40u)) : 0)
 rsource insource in 100
+
+* en tied high, reset released at the end of the ramp
+ben endrive 0 V = v(dvdd)
+vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd})
 
 .include harness.inc
 

@@ -103,12 +103,12 @@ def largest_excursion(time, value, stop):
 
 # Calibrated current is taken 10 to 14 us after done, where the search has long ended
 FINAL_WINDOW = (10e-6, 14e-6)
-POP_AFTER_DONE = 5e-6
+POP_AFTER_DONE = 20e-6
 
 
 def startup(folder):
     """cal_cycles: clock cycles of 1 us from the ramp's start to a quiescent current settled within 1% after done.
-    pop_mv: the largest distance of out from vmid from the ramp's start to 5 us after done."""
+    pop_mv: the largest distance of out from vmid from the ramp's start to 20 us after done."""
     table = read_table(os.path.join(folder, "startup.dat"))
     time, iq, done = column(table, "time"), column(table, "iq"), column(table, "done")
     offset = column(table, "offset")
@@ -122,6 +122,97 @@ def startup(folder):
             "pop_mv": largest_excursion(time, offset, done_at + POP_AFTER_DONE) * 1e3}
 
 
+def crossing(time, value, threshold, after, rising):
+    """The first time after AFTER at which value crosses threshold, upwards if rising, else downwards."""
+    sign = 1 if rising else -1
+    above = sign * (value - threshold) >= 0
+    candidates = np.nonzero(above[1:] & ~above[:-1] & (time[1:] > after))[0] + 1
+    if len(candidates) == 0:
+        direction = "rises" if rising else "falls"
+        raise MeasureError(f"the signal never {direction} through {threshold:g} after {after:g} s")
+    index = candidates[0]
+    share = (threshold - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def excursion_between(time, value, start, stop):
+    """The largest absolute value from start to stop, which must both lie inside the record."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the record, "
+                           f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the window holds fewer than two points")
+    return float(np.max(np.abs(value[inside])))
+
+
+def mean_between(time, value, start, stop):
+    """The time average of value from start to stop, which must both lie inside the record."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the record, "
+                           f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the window holds fewer than two points")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+# Each transition's pop is taken over 20 us from the edge of en or rst_n that starts it. The standby
+# current is averaged from 20 to 30 us after the sleep starts, before the tone at the input.
+TRANSITION = 20e-6
+STANDBY_WINDOW = (20e-6, 30e-6)
+
+
+def logic_level(table, name):
+    level = float(np.max(column(table, name)))
+    if level < 1.0:
+        raise MeasureError(f"{name} never reaches a logic level")
+    return level
+
+
+def modes(folder):
+    """Pops of the power-up, sleep, wake and reset in operation, standby current and feedthrough, and the
+    wake's clock cycles from en rising to unmuted: both mute switches' NMOS gates below half of vdd, where
+    a switch whose channel sits at mid-supply no longer conducts."""
+    table = read_table(os.path.join(folder, "modes.dat"))
+    time, offset, supply = column(table, "time"), column(table, "offset"), column(table, "supply")
+    en, rst, done = column(table, "en"), column(table, "rst"), column(table, "done")
+    level = logic_level(table, "en")
+
+    done_at = first_rise(time, done, level / 2)
+    sleep_at = crossing(time, en, level / 2, done_at, rising=False)
+    wake_at = crossing(time, en, level / 2, sleep_at, rising=True)
+    reset_at = crossing(time, rst, level / 2, wake_at, rising=False)
+    unmuted_at = max(crossing(time, column(table, "tap"), 0.5, wake_at, rising=False),
+                     crossing(time, column(table, "hold"), 0.5, wake_at, rising=False))
+    if unmuted_at > reset_at:
+        raise MeasureError("the driver was not unmuted before the reset")
+
+    return {"pop_power_mv": largest_excursion(time, offset, done_at + POP_AFTER_DONE) * 1e3,
+            "pop_sleep_mv": excursion_between(time, offset, sleep_at, sleep_at + TRANSITION) * 1e3,
+            "pop_wake_mv": excursion_between(time, offset, wake_at, wake_at + TRANSITION) * 1e3,
+            "pop_reset_mv": excursion_between(time, offset, reset_at, reset_at + TRANSITION) * 1e3,
+            "standby_ua": mean_between(time, supply, sleep_at + STANDBY_WINDOW[0],
+                                       sleep_at + STANDBY_WINDOW[1]) * 1e6,
+            "feedthrough_mv": excursion_between(time, offset, sleep_at + STANDBY_WINDOW[1], wake_at) * 1e3,
+            "wake_cycles": (unmuted_at - wake_at) / 1e-6}
+
+
+def standby(folder):
+    """Power-up with en low into standby: its pop, the standby current 4 to 9 us after reset is released,
+    and the feedthrough of the input from then to the end of the record. done must stay low."""
+    table = read_table(os.path.join(folder, "standby.dat"))
+    time, offset, supply = column(table, "time"), column(table, "offset"), column(table, "supply")
+    rst, done = column(table, "rst"), column(table, "done")
+    level = logic_level(table, "rst")
+    if np.max(done) > level / 2:
+        raise MeasureError("done rose with en low")
+    released_at = first_rise(time, rst, level / 2)
+    return {"pop_mv": excursion_between(time, offset, time[0], time[-1]) * 1e3,
+            "standby_ua": mean_between(time, supply, released_at + 4e-6, released_at + 9e-6) * 1e6,
+            "feedthrough_mv": excursion_between(time, offset, released_at + 9e-6, time[-1]) * 1e3}
+
+
 def drive(folder, period=100e-6, start=None, full_scale=0.8):
     """err_pct: out against the inverted input about vcm, over whole periods."""
     table = read_table(os.path.join(folder, "drive.dat"))
@@ -133,11 +224,12 @@ def drive(folder, period=100e-6, start=None, full_scale=0.8):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("startup", "drive"):
-        print("usage: measure.py startup|drive FOLDER", file=sys.stderr)
+    benches = {"startup": startup, "drive": drive, "modes": modes, "standby": standby}
+    if len(argv) != 3 or argv[1] not in benches:
+        print(f"usage: measure.py {'|'.join(benches)} FOLDER", file=sys.stderr)
         return 2
     try:
-        figures = {"startup": startup, "drive": drive}[argv[1]](argv[2])
+        figures = benches[argv[1]](argv[2])
     except MeasureError as error:
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 1
