@@ -19,8 +19,8 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5 5 45 45
+export DIE_AREA = 0 0 65 65
+export CORE_AREA = 5 5 60 60
 export PLACE_DENSITY = 0.7
 
 # timing repair

@@ -13,14 +13,17 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 100 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 1 [get_ports cmp]
 
-# codec reset
-# rst_n is asynchronous to clk, and its release is synchronised inside the block.
-# The other registers hold their reset value until the synchroniser passes the
-# release on, so only the assertion is timed and the removal and hold checks are
-# dropped. The 20 ns budget keeps rst_n within the trim budget below.
-set_input_delay -clock clk -max 20 [get_ports rst_n]
-set_input_delay -clock clk -min 0 [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# codec reset, enable and the stage's live flag
+# All three are asynchronous to clk. The delays below time only their direct paths to the
+# outputs. rst_n and en reach registers through two-flop synchronisers, and rst_n and live
+# reach the reset pins, whose release finds every register but the synchronisers' first
+# stages at its reset value already, so none of the paths into a register is timed. unmute
+# also samples done, which falls at once on rst_n. A late or metastable sample there only
+# delays the mute by a cycle.
+set_input_delay -clock clk -max 20 [get_ports {rst_n en live}]
+set_input_delay -clock clk -min 0 [get_ports {rst_n en live}]
+set_false_path -from [get_ports {rst_n en live}] -to [all_registers -data_pins]
+set_false_path -from [get_ports {rst_n en live}] -to [all_registers -async_pins]
 
 # trim to the DAC
 # trim must settle before the falling-edge strobe of the comparator: 50 ns after
@@ -28,9 +31,9 @@ set_false_path -hold -from [get_ports rst_n]
 set_output_delay -clock clk -clock_fall -max 450 [get_ports {trim[*]}]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports {trim[*]}]
 
-# done to the codec
-set_output_delay -clock clk -max 100 [get_ports done]
-set_output_delay -clock clk -min 0 [get_ports done]
+# done to the codec, and the release, ramp and mute to the level shifters
+set_output_delay -clock clk -max 100 [get_ports {done rel ramp[*] unmute}]
+set_output_delay -clock clk -min 0 [get_ports {done rel ramp[*] unmute}]
 
 # on-chip variation
 set_timing_derate -early 0.95
