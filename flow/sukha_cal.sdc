@@ -14,12 +14,10 @@ set_input_delay -clock clk -clock_fall -max 100 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 1 [get_ports cmp]
 
 # codec reset, enable and the stage's live flag
-# All three are asynchronous to clk. The delays below time only their direct paths to the
-# outputs. rst_n and en reach registers through two-flop synchronisers, and rst_n and live
-# reach the reset pins, whose release finds every register but the synchronisers' first
-# stages at its reset value already, so none of the paths into a register is timed. unmute
-# also samples done, which falls at once on rst_n. A late or metastable sample there only
-# delays the mute by a cycle.
+# All three are asynchronous to clk, so only their direct paths to the outputs are timed.
+# Into the registers they pass two-flop synchronisers or reset pins, and a release finds every
+# register but a synchroniser's first stage at its reset value already. unmute also samples
+# done, which falls at once on rst_n, and a late sample there delays the mute by one cycle.
 set_input_delay -clock clk -max 20 [get_ports {rst_n en live}]
 set_input_delay -clock clk -min 0 [get_ports {rst_n en live}]
 set_false_path -from [get_ports {rst_n en live}] -to [all_registers -data_pins]

@@ -296,6 +296,7 @@ module sukha_cal_tb;
     logic [4:0] final_code = 5'b00000;
     int done_at = 0;
     int top_at = 0;
+    int rel_at = 0;
     int expected;
     real ideal;
 
@@ -304,6 +305,7 @@ module sukha_cal_tb;
       expected = edge_index < REL_EDGE ? 0 : edge_index - REL_EDGE + 1;
       if (expected > 5) expected = 5;
       check(steps_of(rel, ramp) == expected, {what, ": release one step a cycle"});
+      if (rel_at == 0 && rel == 1'b1) rel_at = edge_index;
       if (top_at == 0 && ramp == 4'b1111) top_at = edge_index;
 
       if (edge_index < SEARCH_EDGE)
@@ -334,6 +336,10 @@ module sukha_cal_tb;
 
     check(top_at == TOP_EDGE, {what, ": top step on the seventh edge"});
     check(done_at == DONE_EDGE, {what, ": done on the twenty-third edge"});
+    if (power_up && sweep_runs == 0)
+      $display("power-up: rel at edge %0d, top step at %0d, done at %0d, settled by %0d of %0d",
+               RAMP_CYCLES + rel_at, RAMP_CYCLES + top_at, RAMP_CYCLES + done_at,
+               RAMP_CYCLES + done_at + CURRENT_SETTLE, DONE_LIMIT);
     if (power_up) begin
       check(RAMP_CYCLES + top_at <= DONE_LIMIT - CURRENT_SETTLE,
             {what, ": DAC ramped up within the cycle limit"});
