@@ -3,7 +3,7 @@
 
 * supplies ramp over 10 us, dvdd after vdd by dvdd_delay
 vvdd vdd 0 PWL(0 0 10u {vdd})
-vdvdd dvdd 0 PWL(0 0 {dvdd_delay} 0 {dvdd_delay + 10u} {dvdd})
+vdvdd dvdd 0 PWL(0 0 {dvdd_delay + 1n} 0 {dvdd_delay + 10u} {dvdd})
 
 * ammeters in the output-stage supply pins
 vpo vdd vddo 0

@@ -4,21 +4,22 @@
 
 .param rload=32
 
-* codec output: a 20 kHz tone in operation, then 0.8 V peak at 10 kHz in standby, each one whole period
-bsource insource 0 V = v(vmid) - (time > 45u && time < 95u ? 0.8 * sin(1.2566370614e5 * (time - 45u)) : 0) - (time > 130u && time < 230u ? 0.8 * sin(6.283185307e4 * (time - 130u)) : 0)
+* codec output: one period of a 20 kHz tone in operation, then in standby half a period of 10 kHz at 0.8 V
+* peak, which holds both its steepest slopes and its peak
+bsource insource 0 V = v(vmid) - (time > 40u && time < 90u ? 0.8 * sin(1.2566370614e5 * (time - 40u)) : 0) - (time > 125u && time < 175u ? 0.8 * sin(6.283185307e4 * (time - 125u)) : 0)
 rsource insource in 100
 
-* en tied high from power-up, falls at 100 us (sleep) and rises at 240 us (wake)
-venunit enunit 0 PWL(0 1 100u 1 100.02u 0 240u 0 240.02u 1)
+* en tied high from power-up, falls at 95 us (sleep) and rises at 180 us (wake)
+venunit enunit 0 PWL(0 1 95u 1 95.02u 0 180u 0 180.02u 1)
 ben endrive 0 V = v(dvdd) * v(enunit)
-* reset released at the end of the ramp, asserted again at 265 us in operation
-vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd} 265u {dvdd} 265.02u 0)
+* reset released at the end of the ramp, asserted again at 205 us in operation
+vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd} 205u {dvdd} 205.02u 0)
 
 .include harness.inc
 
 .save v(out) v(vmid) v(in) v(en) v(rst_n) v(done) v(dvdd) v(vdd) i(vvdd) i(vdvdd)
-.save v(xdut.xfb.gate_tap_n) v(xdut.xfb.gate_hold_n)
-.tran 20n 290u 0 20n
+.save v(xdut.xfb.tap_gate_n) v(xdut.xfb.hold_gate_n)
+.tran 20n 226u 0 20n
 
 .control
 set wr_singlescale
@@ -30,9 +31,10 @@ let en = v(en)
 let rst = v(rst_n)
 let done = v(done)
 let input = v(in) - v(vmid)
-let tap = v(xdut.xfb.gate_tap_n) / v(vdd)
-let hold = v(xdut.xfb.gate_hold_n) / v(vdd)
-wrdata modes.dat offset supply en rst done input tap hold
+let tap = v(xdut.xfb.tap_gate_n)
+let hold = v(xdut.xfb.hold_gate_n)
+let vdd = v(vdd)
+wrdata modes.dat offset supply en rst done input tap hold vdd
 
 * one analysis only: a second one would reload the logic with no ports
 quit

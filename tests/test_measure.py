@@ -205,8 +205,9 @@ def modes_record(pops, supply_ua=12.0, tone_mv=0.3, gate_fall=250e-6):
     offset = offset + standby * (tone_mv * 1e-3 * np.sin(2 * np.pi * 1e4 * time) - 0.5e-3)
     supply = np.where(standby, supply_ua * 1e-6, 1.4e-3)
     gate = np.where((time > 105e-6) & (time < gate_fall), 1.0, 0.0)
-    names = ["time", "offset", "supply", "en", "rst", "done", "input", "tap", "hold"]
-    return names, list(zip(time, offset, supply, en, rst, done, np.zeros_like(time), gate, gate))
+    vdd = np.minimum(time / 10e-6, 1.0) * 3.3
+    names = ["time", "offset", "supply", "en", "rst", "done", "input", "tap", "hold", "vdd"]
+    return names, list(zip(time, offset, supply, en, rst, done, np.zeros_like(time), gate * vdd, gate * vdd, vdd))
 
 
 def test_modes_known_answers(tmp_path):

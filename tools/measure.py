@@ -157,9 +157,11 @@ def mean_between(time, value, start, stop):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-# Each transition's pop is taken over 20 us from the edge of en or rst_n that starts it. The standby
+# Each transition's pop is taken over 20 us from the edge of en or rst_n that starts it, and the
+# power-up's to 5 us after done, ahead of the tone that the modes bench then plays. The standby
 # current is averaged from 20 to 30 us after the sleep starts, before the tone at the input.
 TRANSITION = 20e-6
+POWER_AFTER_DONE = 5e-6
 STANDBY_WINDOW = (20e-6, 30e-6)
 
 
@@ -171,7 +173,7 @@ def logic_level(table, name):
 
 
 def modes(folder):
-    """Pops of the power-up, sleep, wake and reset in operation, standby current and feedthrough, and the
+    """Pops of the power-up (to 5 us after done), sleep, wake and reset in operation, standby current and feedthrough, and the
     wake's clock cycles from en rising to unmuted: both mute switches' NMOS gates below half of vdd, where
     a switch whose channel sits at mid-supply no longer conducts."""
     table = read_table(os.path.join(folder, "modes.dat"))
@@ -183,12 +185,15 @@ def modes(folder):
     sleep_at = crossing(time, en, level / 2, done_at, rising=False)
     wake_at = crossing(time, en, level / 2, sleep_at, rising=True)
     reset_at = crossing(time, rst, level / 2, wake_at, rising=False)
-    unmuted_at = max(crossing(time, column(table, "tap"), 0.5, wake_at, rising=False),
-                     crossing(time, column(table, "hold"), 0.5, wake_at, rising=False))
+    vdd = column(table, "vdd")
+    if np.min(vdd[time >= wake_at]) < 1.0:
+        raise MeasureError("vdd is not up at the wake")
+    unmuted_at = max(crossing(time, column(table, "tap") / np.maximum(vdd, 1e-3), 0.5, wake_at, rising=False),
+                     crossing(time, column(table, "hold") / np.maximum(vdd, 1e-3), 0.5, wake_at, rising=False))
     if unmuted_at > reset_at:
         raise MeasureError("the driver was not unmuted before the reset")
 
-    return {"pop_power_mv": largest_excursion(time, offset, done_at + POP_AFTER_DONE) * 1e3,
+    return {"pop_power_mv": largest_excursion(time, offset, done_at + POWER_AFTER_DONE) * 1e3,
             "pop_sleep_mv": excursion_between(time, offset, sleep_at, sleep_at + TRANSITION) * 1e3,
             "pop_wake_mv": excursion_between(time, offset, wake_at, wake_at + TRANSITION) * 1e3,
             "pop_reset_mv": excursion_between(time, offset, reset_at, reset_at + TRANSITION) * 1e3,
