@@ -50,6 +50,7 @@ unit: setup
 main: rtl layout
 	signoff sim signoff/sukha.toml startup --corner tt
 	signoff sim signoff/sukha.toml drive --corner tt
+	signoff sim signoff/sukha.toml modes --corner tt
 
 # Every configuration, whole
 signoff: rtl layout setup
@@ -63,7 +64,8 @@ test: rtl unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# Shortest bench of each block at the crossings of the ranges, outside CI; logs in build/crossings
+# Shortest bench of each block at the crossings of the ranges, and the modes at the skewed processes and
+# with dvdd late, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := icmp sn_loop loop noise startup model
 
@@ -81,6 +83,16 @@ crossings: rtl layout
 	        > build/crossings/array.$$corner.log 2>&1 || exit 1; \
 	    grep -E "^array $$corner|^row" build/crossings/array.$$corner.log; \
 	done
+	@for corner in sf fs; do \
+	    echo "== modes at $$corner"; \
+	    signoff sim signoff/crossings/crossings.toml modes --corner $$corner --samples 0 \
+	        > build/crossings/modes.$$corner.log 2>&1 || exit 1; \
+	    grep -E "^modes $$corner|^row" build/crossings/modes.$$corner.log; \
+	done
+	@echo "== modes with dvdd 5 us late at tt"
+	@signoff sim signoff/crossings/crossings.toml modes_late --corner tt --samples 0 \
+	    > build/crossings/modes_late.tt.log 2>&1 || exit 1
+	@grep -E "^modes_late tt|^row" build/crossings/modes_late.tt.log
 
 # Calibration logic through the stock OpenROAD flow, results in build/flow
 flow:
