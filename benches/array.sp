@@ -7,6 +7,7 @@ Sukha-drive array: sense ratio of the drawn output core in the driver, unmuted a
 .include ../circuit/sukha_icmp.spice
 .include ../circuit/sukha_dac.spice
 .include ../circuit/sukha_lvl.spice
+.include ../circuit/sukha_sby.spice
 
 * supplies, reference and load
 vvdd vdd 0 {vdd}
@@ -43,13 +44,25 @@ rd0 d0drive d0 1k
 vclk clkdrive 0 {dvdd}
 rclk clkdrive clk 1k
 
-* Calibration done, so the input is not muted. This is the state in which the calibrated quiescent
-* current is measured.
-vdone donedrive 0 {dvdd}
-rdone donedrive done_in 1k
+* In operation: released, DAC ramp at its top step and the input not muted. This is the state in which
+* the calibrated quiescent current is measured.
+vrel reldrive 0 {dvdd}
+rrel reldrive rel 1k
+vramp3 ramp3drive 0 {dvdd}
+vramp2 ramp2drive 0 {dvdd}
+vramp1 ramp1drive 0 {dvdd}
+vramp0 ramp0drive 0 {dvdd}
+rramp3 ramp3drive ramp3 1k
+rramp2 ramp2drive ramp2 1k
+rramp1 ramp1drive ramp1 1k
+rramp0 ramp0drive ramp0 1k
+vunmute unmutedrive 0 {dvdd}
+runmute unmutedrive unmute 1k
 
-xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done_in sukha_core
+xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 rel ramp3 ramp2 ramp1 ramp0 unmute live sukha_core
+* logic inputs
 ccmp cmp 0 10f
+clive live 0 10f
 
 .control
 op
@@ -57,8 +70,8 @@ op
 * sense units and replica stacks, which share the array supply pins
 let p_sense = @m.xdut.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
 let n_sense = @m.xdut.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]
-let replica_p = @m.xdut.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
-let replica_n = @m.xdut.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
+let replica_p = @m.xdut.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
+let replica_n = @m.xdut.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * array currents and their ratios
 let p_array = i(vpo) - p_sense - replica_p

@@ -28,10 +28,22 @@ rd2 d2drive d2 1k
 rd1 d1drive d1 1k
 rd0 d0drive d0 1k
 
-* done from the logic, low while the search runs
+* unmute from the logic, low while the search runs
 .param calibrated=0
-vdone donedrive 0 {dvdd*calibrated}
-rdone donedrive done_in 1k
+vunmute unmutedrive 0 {dvdd*calibrated}
+runmute unmutedrive unmute 1k
+
+* released, DAC ramp at its top step
+vrel reldrive 0 {dvdd}
+rrel reldrive rel 1k
+vramp3 ramp3drive 0 {dvdd}
+vramp2 ramp2drive 0 {dvdd}
+vramp1 ramp1drive 0 {dvdd}
+vramp0 ramp0drive 0 {dvdd}
+rramp3 ramp3drive ramp3 1k
+rramp2 ramp2drive ramp2 1k
+rramp1 ramp1drive ramp1 1k
+rramp0 ramp0drive ramp0 1k
 
 * comparator clock, first falling edge at 1 us
 vclk clkdrive 0 PULSE(0 {dvdd} 0.5u 20n 20n 480n 1u)
@@ -40,20 +52,27 @@ rclk clkdrive clk 1k
 * The core's leaves, with the injection source between the output and the feedback block.
 * The mute's tap switch also meets the output through this source, so it breaks every path back to inn,
 * muted or not, and the block's kohms face the output stage's few ohms.
-xbias vdd 0 iref vbn vbnc vbp vbpc sukha_bias
-xfb in inn fb vdd 0 run sukha_fb
+xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
+xfb in inn fb vdd 0 run holdb u1 u0 sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
-xicmp vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
-xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
+xicmp vdd dvdd 0 vcm sp sn vbng clk cmp sukha_icmp
+xdac vdd 0 vbnd t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn sukha_dac
 xlvl4 vdd dvdd 0 d4 t4 sukha_lvl
 xlvl3 vdd dvdd 0 d3 t3 sukha_lvl
 xlvl2 vdd dvdd 0 d2 t2 sukha_lvl
 xlvl1 vdd dvdd 0 d1 t1 sukha_lvl
 xlvl0 vdd dvdd 0 d0 t0 sukha_lvl
-xlvldone vdd dvdd 0 done_in run sukha_lvl
+xlvlunmute vdd dvdd 0 unmute run sukha_lvl
+xsby vdd dvdd 0 vddo vsso rel vbn vbng vbnd vbp gp gn fp fn holdb live sukha_sby
+xlvlramp3 vdd dvdd 0 ramp3 u3 sukha_lvl
+xlvlramp2 vdd dvdd 0 ramp2 u2 sukha_lvl
+xlvlramp1 vdd dvdd 0 ramp1 u1 sukha_lvl
+xlvlramp0 vdd dvdd 0 ramp0 u0 sukha_lvl
+* logic inputs
 ccmp cmp 0 10f
+clive live 0 10f
 
 * ammeters in the output-stage supply pins, and the board's array supply path
 .param rsupply=1m
@@ -67,8 +86,8 @@ rno vsso ndrop {rsupply}
 * Currents of the sense units and the replica stacks, which also flow in vddo and vsso.
 * The quiescent current is the mean of the two 100-unit array currents, so they are taken off.
 set sense = "@m.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]"
-set replica_p = "@m.xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]"
-set replica_n = "@m.xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]"
+set replica_p = "@m.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xfixed_sink1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xfixed_sink2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xfixed_sink3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]"
+set replica_n = "@m.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xfixed_source1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xfixed_source2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xfixed_source3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]"
 
 * untrimmed current at codes 0, 10 and 31
 foreach code 0 10 31

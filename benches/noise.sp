@@ -36,12 +36,24 @@ rd0 d0drive d0 1k
 vclk clkdrive 0 0
 rclk clkdrive clk 1k
 
-* calibration done, so the input is not muted
-vdone donedrive 0 {dvdd}
-rdone donedrive done_in 1k
+* in operation: released, DAC ramp at its top step and the input not muted
+vrel reldrive 0 {dvdd}
+rrel reldrive rel 1k
+vramp3 ramp3drive 0 {dvdd}
+vramp2 ramp2drive 0 {dvdd}
+vramp1 ramp1drive 0 {dvdd}
+vramp0 ramp0drive 0 {dvdd}
+rramp3 ramp3drive ramp3 1k
+rramp2 ramp2drive ramp2 1k
+rramp1 ramp1drive ramp1 1k
+rramp0 ramp0drive ramp0 1k
+vunmute unmutedrive 0 {dvdd}
+runmute unmutedrive unmute 1k
 
-xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done_in sukha_core
+xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 rel ramp3 ramp2 ramp1 ramp0 unmute live sukha_core
+* logic inputs
 ccmp cmp 0 10f
+clive live 0 10f
 
 .control
 op

@@ -24,10 +24,16 @@ vdvdd dvdd 0 {{dvdd}}
 * bias and reference
 iiref vdd iref 10u
 rrefpar vdd iref 100meg
-xbias vdd 0 iref vbn vbnc vbp vbpc sukha_bias
+xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
 vmid mid 0 {{vdd/2}}
 rvcm mid vcm 25k
 cvcm vcm 0 1u
+
+* standby block released, the output stage's nets that it holds parked where it would hold them
+vrel reldrive 0 {{dvdd}}
+rrel reldrive rel 1k
+xsby vdd dvdd 0 vdd 0 rel vbn vbng vbnd vbp vdd 0 vdd 0 holdb live sukha_sby
+clive live 0 10f
 
 * sense units of the output arrays at the quiescent point, 1 mA / 100
 isp_ref pgate 0 10u
@@ -42,7 +48,7 @@ vclk clkdrive 0 0
 rclk clkdrive clk 1k
 ccmp cmp 0 10f
 
-xdut vdd dvdd 0 vcm sp sn vbn clk cmp sn_amp {opened}
+xdut vdd dvdd 0 vcm sp sn vbng clk cmp sn_amp {opened}
 
 * probe: series source from sn to the gate, shunt current into sn
 vprobe sn_amp sn dc 0 ac 0

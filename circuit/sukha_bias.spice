@@ -1,6 +1,6 @@
 * Bias for the signal path: the vbn reference and the folded cascode's PMOS and cascode biases
 
-.subckt sukha_bias vdd vss iref vbn vbnc vbp vbpc
+.subckt sukha_bias vdd vss iref vbn vbng vbnc vbp vbpc
 
 * Reference
 * the vbn contract: W 10, L 4 at the 10 uA of iref
@@ -9,14 +9,15 @@ Xmref iref vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=
 Xrref iref vbn vss sky130_fd_pr__res_high_po w=1 l=2
 
 * PMOS reference
+* The branches take vbng, which the standby block cuts; the reference diode stays on.
 * one vbn unit, 10 uA
-Xmnp vbp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+Xmnp vbp vbng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 * wide, so the tail it sets keeps a low VSD,sat at ss, 3.0 V
 Xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=15 as=15 pd=61 ps=61
 
 * PMOS cascode bias
 * one vbn unit, 10 uA
-Xmnpc vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+Xmnpc vbpc vbng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 * narrow, VSG about 0.5 V above the cascodes' so the mirror under them keeps 0.45 V or more
 Xmppc vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=1.5 as=1.5 pd=7 ps=7
 
@@ -27,7 +28,7 @@ Xmpnc vbnc vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=15 as=15 pd=61 p
 Xmnnc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.75 as=0.75 pd=4 ps=4
 
 * wire
-* vbn runs to the comparator and the DAC, about 1 mm of metal 2
-Cwvbn vbn vss 150f
+* vbn runs only to the standby block beside it
+Cwvbn vbn vss 30f
 
 .ends sukha_bias

@@ -1,12 +1,12 @@
 * Sukha-drive core: one channel, leaves wired
 
-.subckt sukha_core vdd vddo dvdd vss vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done
-xbias vdd vss iref vbn vbnc vbp vbpc sukha_bias
-xfb in inn out vdd vss run sukha_fb
+.subckt sukha_core vdd vddo dvdd vss vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 rel ramp3 ramp2 ramp1 ramp0 unmute live
+xbias vdd vss iref vbn vbng vbnc vbp vbpc sukha_bias
+xfb in inn out vdd vss run holdb u1 u0 sukha_fb
 xota vdd vss vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 xout vss vddo vsso gp gn out rp fp rn fn sp sn sukha_out
-xicmp vdd dvdd vss vcm sp sn vbn clk cmp sukha_icmp
-xdac vdd vss vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
+xicmp vdd dvdd vss vcm sp sn vbng clk cmp sukha_icmp
+xdac vdd vss vbnd t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn sukha_dac
 
 * trim bits up to vdd
 xlvl4 vdd dvdd vss d4 t4 sukha_lvl
@@ -15,6 +15,15 @@ xlvl2 vdd dvdd vss d2 t2 sukha_lvl
 xlvl1 vdd dvdd vss d1 t1 sukha_lvl
 xlvl0 vdd dvdd vss d0 t0 sukha_lvl
 
-* input muted until done
-xlvldone vdd dvdd vss done run sukha_lvl
+* input muted until unmute
+xlvlunmute vdd dvdd vss unmute run sukha_lvl
+
+* stage held and bias cut until rel
+xsby vdd dvdd vss vddo vsso rel vbn vbng vbnd vbp gp gn fp fn holdb live sukha_sby
+
+* DAC ramp up to vdd
+xlvlramp3 vdd dvdd vss ramp3 u3 sukha_lvl
+xlvlramp2 vdd dvdd vss ramp2 u2 sukha_lvl
+xlvlramp1 vdd dvdd vss ramp1 u1 sukha_lvl
+xlvlramp0 vdd dvdd vss ramp0 u0 sukha_lvl
 .ends sukha_core

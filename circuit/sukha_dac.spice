@@ -1,5 +1,5 @@
 * Replica trim DAC and the fixed currents of the floating copies
-.subckt sukha_dac vdd vss vbn t4 t3 t2 t1 t0 rp fp rn fn
+.subckt sukha_dac vdd vss vbn t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn
 
 * routes to the replica stacks
 * wire
@@ -11,25 +11,65 @@ crn rn vss 30f
 * wire
 cfn fn vss 30f
 
+* Gate capacitors of the floating pair's lines
+* At wake fp and fn start from the rails. Where they cross the pair's threshold fast, the pair dumps
+* gp's charge into the lighter gn, the NMOS array comes on ahead of the PMOS array and out falls (17 mV
+* with 1 pF on each line at ff, 85 C). A MOS capacitor adds little while its line is still far from that
+* threshold and about 6 pF once the pair conducts, so the ramp crosses it at 0.5 to 1 V/us.
+xfp_cap vdd fp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=50 as=50 pd=101 ps=101
+xfn_cap vss fn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=50 as=50 pd=101 ps=101
+
 * fixed source into fn
 * 7 uA, the vbn diode's density
 xfixed_ref fixed_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=4 ad=3.5 as=3.5 pd=15 ps=15
 * wide and long, weak inversion for a low vsd,sat and little dibl
 xfixed_diode_p fixed_p fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
-xfixed_source fn fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+* Four legs of a quarter each, leg k on with u_k, so the ramp raises the replica current in steps.
+* The switches sit on the drain side, where their edges stay off fixed_p and vbn.
+xfixed_source0 source_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_source1 source_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_source2 source_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_source3 source_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+* pmos switches, minimum size, about 2 V of overdrive with fn near vdd - 0.7 V
+xsource_leg_switch0 source_leg0 ub0 fn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_leg_switch1 source_leg1 ub1 fn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_leg_switch2 source_leg2 ub2 fn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_leg_switch3 source_leg3 ub3 fn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * fixed sink from fp
 * half-size copy of the wide pmos diode feeds a half-size nmos diode
 xfixed_copy fixed_n fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 xfixed_diode_n fixed_n fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
-* twice the diode, wide and long for a vds,sat under 0.15 V
-xfixed_sink fp fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+* four legs of a quarter, wide and long for a vds,sat under 0.15 V
+xfixed_sink0 sink_leg0 fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_sink1 sink_leg1 fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_sink2 sink_leg2 fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_sink3 sink_leg3 fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+* nmos switches, minimum size, about 2 V of overdrive with fp near 0.4 V
+xsink_leg_switch0 fp u0 sink_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_leg_switch1 fp u1 sink_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_leg_switch2 fp u2 sink_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_leg_switch3 fp u3 sink_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* ramp inverters for the pmos switches
+* minimum size
+xramp_n0 ub0 u0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xramp_p0 ub0 u0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xramp_n1 ub1 u1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xramp_p1 ub1 u1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xramp_n2 ub2 u2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xramp_p2 ub2 u2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xramp_n3 ub3 u3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xramp_p3 ub3 u3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * trim bias
 * Every trim device is the same 2/8 unit. Binary widths of one device missed
 * the ratios by 20% through the narrow-width effect and broke monotonicity.
 * 3 uA from vbn
-xtrim_ref trim_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.5 as=1.5 pd=7 ps=7
+xtrim_ref trim_ref vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.5 as=1.5 pd=7 ps=7
+* Off until u0, so the trim currents start with the ramp's first step. Twice the minimum, since
+* trim_p sits only about 1.1 V below vdd and the switch works near its threshold.
+xtrim_switch trim_p u0 trim_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * ten pmos units, 0.3 uA each
 xtrim_diode_p0 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xtrim_diode_p1 trim_p trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5

@@ -157,6 +157,55 @@ Device currents in control-block functions
   An ngspice `define` function whose body names device currents (@m...[id]) returned 0 without a warning.
   The loop bench keeps those sums in string variables and substitutes them into each `let`.
 
+Standby and wake
+----------------
+
+These came up while adding the standby block, the split DAC legs, the input break and the slow mute
+switches, in scratch decks of the core with its logic signals driven by PWL sources through 1 kohm (at
+the corner each note names) and in `signoff sim` of the loop bench.
+
+The amplifier's start-up lifted gn
+  After rel the OTA's tail conducts within 0.3 us, but its folding sinks take their bias from 10 uA into
+  the 8 pF of their gates and need about 1 us. Until then the tail current reaches gn backwards through
+  the NMOS cascode and lifts it to 0.7 V (tt) or 0.81 V (ff_hot), where the NMOS array already carried
+  0.87 mA at ff_hot and out fell 27 mV before the DAC had taken its first step. A second hold on gn now
+  lets go 1.4 to 1.7 us after rel, through a gate that falls at 1.6 V/us, and the output stays within
+  0.4 mV of vmid until the first step.
+
+The first DAC step turned the NMOS array on first
+  With the gate lines of the floating pair bare, fp and fn left the rails at 8 V/us on the first step.
+  The pair then dumped gp's charge into gn, whose capacitance is 0.6 times gp's, so the NMOS array
+  conducted before the PMOS array and out fell 0.26 V at tt (with gn lifted as above). 1 pF on each line
+  left 17 mV at ff_hot and 3 pF left 4 to 8 mV, since the pair then first conducted on a later step
+  with more legs on. A MOS capacitor (W 100, L 20) adds little while its line is still far from the
+  pair's threshold and about 6 pF once the pair conducts. The wake now leaves out within 2.8 mV (ss_cold),
+  3.7 mV (tt) and 4.3 mV (ff_hot) of vmid. What remains is set by the amplifier's transconductance against
+  the rate at which gn nears the array's threshold, so the 1 mV goal would need a ramp several times
+  slower.
+
+The break's gate edge kicked the hold capacitor
+  With its gate switched at logic speed, the W 250 break put about 0.3 pC on inn when it opened. The
+  hold capacitor took it and out moved 15 to 22 mV at tt for 0.5 us, with the break's well held at inn or
+  switched between inn and vdd alike. The gate now moves at about 1 V/us through L 20 devices into
+  1.8 pF, the well goes to rin_end rather than inn, where the tap takes its charge to the output, and two
+  inverters on the slow gate switch the well break before make. The sleep now stays within 2.2 mV at
+  every corner.
+
+The well followed the slow gate during power-up
+  The inverters that switch the well read the slow gate, which lags vdd by a threshold while the supply
+  ramps, so the well sat on rin_end instead of vdd until the end of a 10 us ramp. Both well switches now
+  also take holdb, which puts the well on vdd while held whatever the gate does.
+
+Line-load margin lost to the break and its twin
+  The two W 250 devices put about 0.5 pF on inn. With Rin that made a pole near 60 MHz and the margin into
+  10 kohm || 100 pF fell from 66.3 to 56.8 degrees at tt. A 15 by 15 um capacitor across Rf cancels the
+  pole and gives 65.7 degrees, and 58.7 at ff_hot.
+
+Mute switches closed in 0.42 us
+  With a W 3, L 20 pull-up the NMOS gates of the tap and hold switches rose through the switches'
+  window in 0.42 us at tt, under the 0.5 us that the slow mute asks for. W 2 gives 0.56 to 0.71 us at
+  the three corners, and the mute still completes within 2.3 us.
+
 Output core layout
 ------------------
 

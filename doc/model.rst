@@ -19,7 +19,7 @@ replica's output copy at any code is then
 The translinear loop holds each array at the gate voltage of its output copy, so the array carries
 ``gain x I_r``, and its sense unit carries the array current over the sense ratio. Both come from a deck of
 the output stage at code 0 with extra trim currents sunk from rp and sourced into rn, at five copy currents
-from about 6.6 to 17.6 uA, with the input muted as during the search and again with done high. The sense
+from about 6.6 to 17.6 uA, with the input muted as during the search and again unmuted. The sense
 units are loaded by the comparator as in the driver, and gp and gn are driven by the amplifier in its own
 loop. Between the measured points both are taken as straight lines.
 
@@ -38,7 +38,7 @@ and the gain of the N current's mirror, and the latch decides high when
     polarity x (I_sp + mirror x I_sn - reference) > 0
 
 with polarity +1 as designed. The model runs the same five-bit search on these relations and gives the
-code and the mean array current with done high.
+code and the mean array current unmuted.
 
 The transistor figure is the whole driver's calibration. The bench runs the startup bench's own deck and
 harness, with the logic in Icarus through d_cosim, a 10 us supply ramp and vcm through 25 kohm, and reads
@@ -51,7 +51,8 @@ it in the deck. A deck of the comparator alone would thus give the comparator ot
 driver has. Each block deck of the model holds the whole core instead, its leaves in the core's own order
 and as its first devices, and rewires only the nets that it measures the block at (model/fixture.py). The
 comparator deck, for example, cuts sp and sn between sukha_out and sukha_icmp, holds the core's sense
-drains at mid-supply and drives the comparator's inputs from current sources. Each deck prints the delvto
+drains at mid-supply and drives the comparator's inputs from current sources. The standby block is
+released and the DAC ramp stands at its top step in every deck, as in operation. Each deck prints the delvto
 of the last transistor of every leaf, and the bench stops if any differs from the driver deck's.
 
 Distortion

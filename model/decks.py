@@ -7,11 +7,12 @@ from . import fixture
 # Sense and replica currents of the P and N sides, read from the comparator's and the DAC's devices
 SENSE_P = "@m.{at}xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id]"
 SENSE_N = "@m.{at}xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]"
+# The fixed currents run in four legs each, one for every step of the DAC ramp.
 REPLICA_P = " + ".join(
-    ["@m.{at}xdac.xfixed_sink.msky130_fd_pr__nfet_g5v0d10v5[id]"]
+    [f"@m.{{at}}xdac.xfixed_sink{leg}.msky130_fd_pr__nfet_g5v0d10v5[id]" for leg in range(4)]
     + [f"@m.{{at}}xdac.xsink_switch{bit}.msky130_fd_pr__nfet_g5v0d10v5[id]" for bit in range(5)])
 REPLICA_N = " + ".join(
-    ["@m.{at}xdac.xfixed_source.msky130_fd_pr__pfet_g5v0d10v5[id]"]
+    [f"@m.{{at}}xdac.xfixed_source{leg}.msky130_fd_pr__pfet_g5v0d10v5[id]" for leg in range(4)]
     + [f"@m.{{at}}xdac.xsource_switch{bit}.msky130_fd_pr__nfet_g5v0d10v5[id]" for bit in range(5)])
 
 
@@ -21,11 +22,29 @@ def currents(at=""):
     return "\n".join(f"let {name} = {vector.format(at=at)}" for name, vector in names.items()) + "\n"
 
 
+# Supplies and bias, with the standby block released and the DAC ramp at its top step as in
+# operation, each driven at dvdd level through 1 kohm
 SUPPLIES = """vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 iiref vdd iref 10u
 rrefpar vdd iref 100meg
-xbias vdd 0 iref vbn vbnc vbp vbpc sukha_bias
+xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
+vrel reldrive 0 {dvdd}
+rrel reldrive rel 1k
+xsby vdd dvdd 0 vddo vsso rel vbn vbng vbnd vbp gp gn fp fn holdb live sukha_sby
+clive live 0 10f
+vramp3 ramp3drive 0 {dvdd}
+vramp2 ramp2drive 0 {dvdd}
+vramp1 ramp1drive 0 {dvdd}
+vramp0 ramp0drive 0 {dvdd}
+rramp3 ramp3drive ramp3 1k
+rramp2 ramp2drive ramp2 1k
+rramp1 ramp1drive ramp1 1k
+rramp0 ramp0drive ramp0 1k
+xlvlramp3 vdd dvdd 0 ramp3 u3 sukha_lvl
+xlvlramp2 vdd dvdd 0 ramp2 u2 sukha_lvl
+xlvlramp1 vdd dvdd 0 ramp1 u1 sukha_lvl
+xlvlramp0 vdd dvdd 0 ramp0 u0 sukha_lvl
 """
 
 # trim code as dvdd levels through 1 kohm, into the level shifters
@@ -49,8 +68,8 @@ xlvl0 vdd dvdd 0 d0 t0 sukha_lvl
 
 # Output core with the comparator and DAC that load it, and ammeters in the array supply pins
 STAGE = """xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
-xicmp vdd dvdd 0 vcm sp sn vbn clk cmp sukha_icmp
-xdac vdd 0 vbn t4 t3 t2 t1 t0 rp fp rn fn sukha_dac
+xicmp vdd dvdd 0 vcm sp sn vbng clk cmp sukha_icmp
+xdac vdd 0 vbnd t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn sukha_dac
 ccmp cmp 0 10f
 vpo vdd vddo 0
 vno vsso 0 0
@@ -68,14 +87,14 @@ rload out vmid 32
 cload out vmid 100p
 
 .param calibrated=CALIBRATED
-vdone donedrive 0 {dvdd*calibrated}
-rdone donedrive done_in 1k
-xlvldone vdd dvdd 0 done_in run sukha_lvl
+vunmute unmutedrive 0 {dvdd*calibrated}
+runmute unmutedrive unmute 1k
+xlvlunmute vdd dvdd 0 unmute run sukha_lvl
 
 vclk clkdrive 0 CLOCK
 rclk clkdrive clk 1k
 
-xfb in inn fb vdd 0 run sukha_fb
+xfb in inn fb vdd 0 run holdb u1 u0 sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 """ + STAGE
@@ -114,17 +133,20 @@ quit
 .end
 """
 
-# resistances of the feedback block, unmuted
+# resistances of the feedback block, released, input break closed and unmuted
 FEEDBACK = """Sukha-drive model: feedback resistors
 .include {header}
 .include {netlist}
 
 vvdd vdd 0 {{vdd}}
 vrun run 0 {{vdd}}
+vholdb holdb 0 {{vdd}}
+vu1 u1 0 {{vdd}}
+vu0 u0 0 {{vdd}}
 vin in 0 {{vdd/2 + 0.1}}
 vinn inn 0 {{vdd/2}}
 vout out 0 {{vdd/2}}
-xfb in inn out vdd 0 run sukha_fb
+xfb in inn out vdd 0 run holdb u1 u0 sukha_fb
 
 .control
 op
@@ -179,12 +201,12 @@ cvcm vcm 0 1u
 vsignal in vmid dc 0 ac 1
 rload out vmid 32
 cload out vmid 100p
-vdone donedrive 0 {{dvdd}}
-rdone donedrive done_in 1k
-xlvldone vdd dvdd 0 done_in run sukha_lvl
+vunmute unmutedrive 0 {{dvdd}}
+runmute unmutedrive unmute 1k
+xlvlunmute vdd dvdd 0 unmute run sukha_lvl
 vclk clkdrive 0 0
 rclk clkdrive clk 1k
-xfb in inn out vdd 0 run sukha_fb
+xfb in inn out vdd 0 run holdb u1 u0 sukha_fb
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 {stage}
 .control
@@ -240,8 +262,9 @@ quit
 # devices take the same mismatch draws as in the driver.
 
 # The driver's board: supplies, codec source and load, vcm through the codec's 25 kohm, the
-# reference, and the logic's 1 kohm drivers, all at rest
-BOARD = """xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 done {extra} model_core
+# reference, and the logic's 1 kohm drivers with the stage released, the DAC ramp at its top step,
+# the input muted and the code at 0
+BOARD = """xdut vdd vddo dvdd 0 vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 rel ramp3 ramp2 ramp1 ramp0 unmute live {extra} model_core
 vvdd vdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 vpo vdd vddo 0
@@ -263,11 +286,22 @@ rd3 d3drive d3 1k
 rd2 d2drive d2 1k
 rd1 d1drive d1 1k
 rd0 d0drive d0 1k
-vdone donedrive 0 0
-rdone donedrive done 1k
+vunmute unmutedrive 0 0
+runmute unmutedrive unmute 1k
+vrel reldrive 0 {{dvdd}}
+rrel reldrive rel 1k
+vramp3 ramp3drive 0 {{dvdd}}
+vramp2 ramp2drive 0 {{dvdd}}
+vramp1 ramp1drive 0 {{dvdd}}
+vramp0 ramp0drive 0 {{dvdd}}
+rramp3 ramp3drive ramp3 1k
+rramp2 ramp2drive ramp2 1k
+rramp1 ramp1drive ramp1 1k
+rramp0 ramp0drive ramp0 1k
 vclk clkdrive 0 {clock}
 rclk clkdrive clk 1k
 ccmp cmp 0 10f
+clive live 0 10f
 """
 
 # first falling edge of the clock at 1 us, as in the driver's search
@@ -332,8 +366,8 @@ def stage_control(dvdd, trims):
     """Array, sense and copy currents with each pair of extra trim currents (P, N), muted and then
     running."""
     lines = [code_alters(0, dvdd)]
-    for mode, done in (("muted", 0), ("running", dvdd)):
-        lines.append(f"alter vdone dc = {done:g}")
+    for mode, unmute in (("muted", 0), ("running", dvdd)):
+        lines.append(f"alter vunmute dc = {unmute:g}")
         for index, (trim_p, trim_n) in enumerate(trims):
             lines += [f"alter itrim_p dc = {trim_p:.6g}", f"alter itrim_n dc = {trim_n:.6g}", "op",
                       currents("xdut.")]
