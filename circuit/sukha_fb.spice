@@ -89,9 +89,11 @@ Xhold1 hold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 Xhold2 hold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 Xhold3 hold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 Xhold4 hold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* Keeper, 200 kohm. With the switch open, junction leakage at 85 C would walk hold to a rail within
-* minutes, and a reset that mutes again would then kick the output by a volt.
-Xkeep rg hold vss sky130_fd_pr__res_high_po w=0.35 l=200
+* Keeper, 20 kohm. With the switch open, junction leakage at 85 C would walk hold to a rail within
+* minutes, and a reset that mutes again would then kick the output by a volt. While the supplies ramp
+* in standby the switch conducts only above about 2 V, and 200 kohm let hold lag inn by 0.78 V until
+* then, which the output paid back as 0.84 mV into 32 ohm at tt.
+Xkeep rg hold vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * wire
 * run comes from the level shifters beside the DAC
@@ -116,7 +118,7 @@ Xtap_on_p tap_on tap_off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=
 * Each mute switch gate is an inverter of long devices into 1.8 pF, with no bias and no static current.
 * An NMOS gate falls from vdd at about 0.5 V/us through a stack of six L 20 devices and rises through one
 * L 20 PMOS, whose tail near vdd is where the switch closes. The PMOS gates mirror this. Each switch then
-* changes state over 0.56 to 1.2 us at every corner, and opens within 1.9 us and closes within 2.3 us.
+* changes state over 0.55 to 1.2 us at every corner, and opens within 1.9 us and closes within 2.3 us.
 Xtap_gate_n_up tap_gate_n tap_off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=5 ps=5
 Xtap_gate_n_down1 tap_gate_n tap_off tap_gate_n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
 Xtap_gate_n_down2 tap_gate_n1 tap_off tap_gate_n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2

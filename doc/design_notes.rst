@@ -203,8 +203,17 @@ Line-load margin lost to the break and its twin
 
 Mute switches closed in 0.42 us
   With a W 3, L 20 pull-up the NMOS gates of the tap and hold switches rose through the switches'
-  window in 0.42 us at tt, under the 0.5 us that the slow mute asks for. W 2 gives 0.56 to 0.71 us at
+  window in 0.42 us at tt, under the 0.5 us that the slow mute asks for. W 2 gives 0.55 to 0.71 us at
   the three corners, and the mute still completes within 2.3 us.
+
+The hold capacitor lagged the supply ramp
+  In standby the hold switch is on, but at mid-supply it conducts only once vdd passes about 2 V. Until
+  then the 200 kohm keeper alone charged the 40 pF, which fell 0.78 V behind inn at tt, and when the
+  switch came on it drew the difference from the output through Rf: 0.84 mV into 32 ohm at tt (0.86 mV
+  at ff_hot) with the stage held. A 20 kohm keeper keeps hold close to inn and gives 0.60, 0.65 and
+  0.41 mV at tt, ss_cold and ff_hot. In operation it leaves the 40 pF on inn through 22.5 kohm, which
+  lowers the feedback factor above 180 kHz and raised the line-load margin to 72.5 degrees at tt and
+  65.3 at ff_hot, with the loop gain at 3 kHz unchanged (59.6 and 56.4 dB).
 
 Output core layout
 ------------------
