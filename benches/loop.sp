@@ -53,7 +53,7 @@ rclk clkdrive clk 1k
 * The mute's tap switch also meets the output through this source, so it breaks every path back to inn,
 * muted or not, and the block's kohms face the output stage's few ohms.
 xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
-xfb in inn fb vdd 0 run holdb u1 u0 sukha_fb
+xfb in inn fb vdd 0 run holdb u1 u0 vcm sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out

@@ -2,7 +2,7 @@
 
 .subckt sukha_core vdd vddo dvdd vss vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 rel ramp3 ramp2 ramp1 ramp0 unmute live
 xbias vdd vss iref vbn vbng vbnc vbp vbpc sukha_bias
-xfb in inn out vdd vss run holdb u1 u0 sukha_fb
+xfb in inn out vdd vss run holdb u1 u0 vcm sukha_fb
 xota vdd vss vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 xout vss vddo vsso gp gn out rp fp rn fn sp sn sukha_out
 xicmp vdd dvdd vss vcm sp sn vbng clk cmp sukha_icmp

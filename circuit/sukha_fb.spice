@@ -1,6 +1,6 @@
 * Gain-setting resistors of the inverting amplifier, with the input break and the mute
 
-.subckt sukha_fb in inn out vdd vss run holdb u1 u0
+.subckt sukha_fb in inn out vdd vss run holdb u1 u0 vcm
 
 * Rin and Rf
 * 2.5 kohm units, four each, so that Rin and Rf match head for head; Rin is tapped one unit from inn
@@ -20,7 +20,10 @@ Xbreak rin_end break_gate inn break_well sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.
 * well on the end where the signal current enters it.
 Xtwin rf_end vss inn inn sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 ad=125 as=125 pd=501 ps=501
 
-* break gate, NAND of holdb and u1, so the break is open by construction while held
+* break gate, NAND of holdb and u1, so the break is open by construction while held. It closes one ramp
+* step after the tap and opens one step before it. Closed early, it keeps the muted loop's feedback
+* strong when the floating pair first conducts: closed on the third step, the wake's pop grew from 3.6 to
+* 9.6 mV at tt.
 * minimum nand
 Xbreak_pa break_off holdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 Xbreak_pb break_off u1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
@@ -31,10 +34,11 @@ Xbreak_on_n break_on break_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad
 Xbreak_on_p break_on break_off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * A fast edge on the break's gate put 0.3 pC on inn, which the hold capacitor turned into 14 mV at the
 * output. The gate rises at about 1 V/us through one L 20 PMOS and falls through one L 20 NMOS, whose
-* tail near ground is where the channel forms.
+* tail near ground is where the channel forms. The capacitor returns to vdd, so that the gate follows vdd
+* up from 0 V and the break stays open by construction while the supply ramps.
 Xbreak_gate_up break_gate break_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
 Xbreak_gate_down break_gate break_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xbreak_gate_cap break_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xbreak_gate_cap break_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Lead across Rf
 * The break and its twin put about 0.5 pF on inn, which cost 9.5 degrees into 10 kohm || 100 pF at tt.
@@ -74,7 +78,7 @@ Xwell_vdd break_well well_lift vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad
 * The capacitor blocks DC, so the vcm pin carries no current in either mode. Shorting Rf instead doubles
 * the loop's crossover and leaves 38 degrees into 10 kohm || 100 pF at ss, 3.0 V, -20 C.
 * The tap conducts only while released and from the ramp's first step, so in standby nothing joins the
-* input to the undriven output. The hold switch follows run alone and stays on in standby.
+* input to the undriven output. The hold switch and the keeper also conduct only while released.
 * tap switch: 150 ohm at mid-supply at ss, 3.0 V, -20 C, so 0.8 V at the input moves out by 12 mV
 Xtap_n tap tap_gate_n out vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=121 ps=121
 * a PMOS conducts about a sixth as well at mid-supply, so half the NMOS width is enough
@@ -90,10 +94,28 @@ Xhold2 hold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 Xhold3 hold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 Xhold4 hold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * Keeper, 20 kohm. With the switch open, junction leakage at 85 C would walk hold to a rail within
-* minutes, and a reset that mutes again would then kick the output by a volt. While the supplies ramp
-* in standby the switch conducts only above about 2 V, and 200 kohm let hold lag inn by 0.78 V until
-* then, which the output paid back as 0.84 mV into 32 ohm at tt.
-Xkeep rg hold vss sky130_fd_pr__res_high_po w=0.35 l=20
+* minutes, and a reset that mutes again would then kick the output by a volt.
+Xkeep rg keep vss sky130_fd_pr__res_high_po w=0.35 l=20
+* keeper switch, minimum size, open while held
+Xkeep_n keep holdb hold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+Xkeep_p keep held hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
+* Precharge while held
+* The 40 pF must sit at mid-supply when a wake connects it to inn. Taken through inn while the supplies
+* ramp, its charge came from the undriven output through Rf and moved out by 123 mV into 10 kohm at tt.
+* A second 40 pF to a plate that is tied to vdd while held splits the supply, so hold follows vdd/2 from
+* 0 V with no current. After release the plate floats, and its junction and the off switch keep it near
+* vdd, so it neither loads hold nor couples vdd into it.
+Xsplit1 hold plate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+Xsplit2 hold plate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+Xsplit3 hold plate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+Xsplit4 hold plate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* about 2 kohm, so the plate follows the ramp within millivolts
+Xplate plate holdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
+* vcm trims what the split leaves, a few percent of the charge. An NMOS alone, since a PMOS would put a
+* p+ junction on the vcm pin in a well at vdd, which a decoupled vcm forward-biases when vdd dips.
+* about 5 kohm at mid-supply at ss, 3.0 V, -20 C
+Xpre hold held vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
 * wire
 * run comes from the level shifters beside the DAC
@@ -103,6 +125,17 @@ Crun run vss 30f
 * minimum inverter
 Xinv_n runb run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 Xinv_p runb run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* held at vdd; minimum inverter
+Xheld_n held holdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+Xheld_p held holdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* mute_off = NAND of holdb and runb; minimum nand
+Xmute_pa mute_off holdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+Xmute_pb mute_off runb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+Xmute_na mute_off holdb mute_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+Xmute_nb mute_mid runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* minimum inverter
+Xmute_on_n mute_on mute_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+Xmute_on_p mute_on mute_off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * tap_off = NAND of holdb, u0 and runb; minimum nand
 Xtap_pa tap_off holdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 Xtap_pb tap_off u0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
@@ -132,18 +165,18 @@ Xtap_gate_p_up2 tap_gate_p1 tap_on tap_gate_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 
 Xtap_gate_p_up3 tap_gate_p2 tap_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
 Xtap_gate_p_down tap_gate_p tap_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
 Xtap_gate_p_cap tap_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xhold_gate_n_up hold_gate_n run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=5 ps=5
-Xhold_gate_n_down1 hold_gate_n run hold_gate_n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xhold_gate_n_down2 hold_gate_n1 run hold_gate_n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xhold_gate_n_down3 hold_gate_n2 run hold_gate_n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xhold_gate_n_down4 hold_gate_n3 run hold_gate_n4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xhold_gate_n_down5 hold_gate_n4 run hold_gate_n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xhold_gate_n_down6 hold_gate_n5 run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_n_up hold_gate_n mute_off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=5 ps=5
+Xhold_gate_n_down1 hold_gate_n mute_off hold_gate_n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_n_down2 hold_gate_n1 mute_off hold_gate_n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_n_down3 hold_gate_n2 mute_off hold_gate_n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_n_down4 hold_gate_n3 mute_off hold_gate_n4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_n_down5 hold_gate_n4 mute_off hold_gate_n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_n_down6 hold_gate_n5 mute_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
 Xhold_gate_n_cap hold_gate_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xhold_gate_p_up1 hold_gate_p runb hold_gate_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xhold_gate_p_up2 hold_gate_p1 runb hold_gate_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xhold_gate_p_up3 hold_gate_p2 runb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-Xhold_gate_p_down hold_gate_p runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_p_up1 hold_gate_p mute_on hold_gate_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_p_up2 hold_gate_p1 mute_on hold_gate_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_p_up3 hold_gate_p2 mute_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+Xhold_gate_p_down hold_gate_p mute_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
 Xhold_gate_p_cap hold_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends sukha_fb

@@ -14,6 +14,10 @@ between the replica and the arrays is calibrated out. Every device is a g5v0d10v
 passive of sky130A. The output core (arrays, sense units, floating pair and replica) is drawn, and its
 figures below come from its extracted layout.
 
+An enable pin and a standby block keep the jack quiet through power-up, standby, wake, sleep and a reset
+in operation. While held, both output arrays are off at their gates, the input is broken at the inn end of
+Rin and only iref's diode draws current.
+
 Pins
 ----
 
@@ -60,15 +64,19 @@ Pins
    * - clk
      - input
      - 1 MHz, dvdd level
-     - calibration clock, needed until done rises
+     - calibration and mode clock, needed through every transition
    * - rst_n
      - input
      - dvdd level
-     - asynchronous reset, active low
+     - reset, active low
+   * - en
+     - input
+     - dvdd level
+     - enable, high to operate and low for standby
    * - done
      - output
      - dvdd level
-     - calibration finished
+     - calibrated since the last reset, held through standby
    * - trim[4:0]
      - output
      - dvdd level
@@ -84,26 +92,53 @@ Modes
      - Entered by
      - Output stage
      - Input
+     - Supply current
    * - Reset
-     - rst_n low
-     - on, at the nominal code 01010
+     - rst_n low, and from vdd = 0
+     - held off, code nominal, DAC currents off
+     - broken
+     - iref's diode only
+   * - Standby
+     - en low with rst_n high
+     - held off, calibrated code kept
+     - broken
+     - iref's diode only
+   * - Wake
+     - en high and rst_n high, through the synchroniser
+     - holds opened, then the DAC currents in four steps
      - muted
+     - rising
    * - Calibration
-     - rst_n released with both supplies up
+     - the first wake after reset
      - on, trial codes from the search
      - muted
+     - on
    * - Operation
-     - done rising, 20 cycles after the release at 1 MHz
+     - done, or the settle of a later wake
      - on, at the calibrated code
-     - connected
+     - connected, through a slow unmute
+     - on
+   * - Sleep
+     - en low, or rst_n low in operation, through the synchroniser
+     - muted, the DAC currents down in four steps, then held
+     - muted, then broken
+     - falling
 
-After the release of rst_n the logic waits two cycles for its synchroniser and eight more for the nominal
-code to settle, then decides one bit every two cycles from the MSB. done rises when the last bit is
-decided and the code then holds until the next reset. While muted, a switch hands the input current from a
-tap of Rin to the output and inn is held through one resistor unit on a 40 pF capacitor, so a signal at the
-input neither reaches the sense units nor loads vcm. The input should still stay near vcm until done,
-because a large input shifts the calibrated current by a few percent (1.024 mA at ss_cold with 100 mV at
-the input, the row iq_cal_input). A reset returns the nominal code at once and mutes the input again.
+A wake runs as follows at 1 MHz. Two cycles of synchroniser (and up to one more for en's phase) lead to rel,
+which opens the gate holds and starts the bias with every DAC current off. The four DAC steps follow, one a
+cycle: the fixed currents of the floating copies come up a quarter at a time and the trim current comes in
+whole with the first, so the quiescent current rises under the loop. The tap of the mute conducts from the
+first step and the input break closes from the second. On the first wake after reset the code then settles
+six cycles at the nominal 01010 and the search decides one bit every two cycles from the MSB, and done and
+the unmute rise together. A later wake settles one cycle and unmutes. The unmute switches change state over
+0.5 to 1.2 us, so the wake ends about 11 cycles after en rises. A sleep mutes, waits three cycles, steps
+the DAC currents down and holds the stage one cycle after the last step. A reset in operation runs the same
+sleep, and only the code returns to nominal at once.
+
+While the stage is held, the hold capacitor of the mute is split between vss and a plate tied to vdd, so it
+follows mid-supply without drawing current, and vcm only trims what the split leaves. The input should
+stay at vcm during the calibration and during each wake and sleep. A large input during the search shifts
+the calibrated current by a few percent (row iq_cal_input). In standby the input may carry a signal.
 
 Electrical characteristics
 --------------------------

@@ -215,6 +215,22 @@ The hold capacitor lagged the supply ramp
   lowers the feedback factor above 180 kHz and raised the line-load margin to 72.5 degrees at tt and
   65.3 at ff_hot, with the loop gain at 3 kHz unchanged (59.6 and 56.4 dB).
 
+The line load moved at power-up
+  The standby bench powers the driver up into 10 kohm || 100 pF with en low. With the hold switch on in
+  standby, as first built, the 40 pF hold capacitor took its charge from the undriven output through Rf,
+  and `signoff sim` of that bench at tt gave 123 mV. Into 32 ohm the same charge had been only 0.6 mV.
+  While held, the hold capacitor is now cut off from inn (its switch and its keeper open), and a second
+  40 pF from hold to a plate tied to vdd splits the supply, so hold follows vdd/2 without current. An NMOS
+  to vcm trims what the split leaves. The same bench then gave 5.9, 9.5 and 3.8 mV at tt, ss_cold and
+  ff_hot, the largest while vdd passes 1 V, where the gate holds first conduct.
+
+The break closed late, and the wake's pop grew
+  Moving the tap to the second DAC step and the break to the third, so that a signal at the input would
+  meet a driven output, raised the wake's pop in the modes bench at tt from 3.65 to 9.63 mV. With the
+  break still open when the floating pair first conducts, the muted loop feeds back through Rf alone, at
+  about a quarter of the feedback it has with the break closed. The tap conducts from the first step and
+  the break from the second again.
+
 Output core layout
 ------------------
 

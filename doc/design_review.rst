@@ -246,8 +246,9 @@ circuit, a pin or a mode.
        holds the whole core first, in the core's order, so that its devices take the driver's mismatch
        draws, and prints probes of those draws, which the bench compares with the driver deck's. The
        transistor figure is the whole driver's start-up with the logic in the loop, from the startup
-       bench's own deck. The locked row model_iq runs at five samples at tt, and the row
-       model_iq_corners at five samples at every corner.
+       bench's own deck. The locked row model_iq ran at five samples at tt, and the row
+       model_iq_corners at five samples at every corner. The lock has since named the three corners for
+       model_iq, and model_iq_corners was removed.
      - rows model_iq and model_iq_corners, at most 0.011% over the 15 samples, with the model's code equal
        to the driver's at every corner and sample; row iq_model; unit tests
        test_a_wrong_ratio_or_threshold_moves_the_calibrated_current,
@@ -284,3 +285,205 @@ circuit, a pin or a mode.
      - ``make main`` on a fresh clone of commit 49a2b8a with an empty HOME, run once in 6 min 37 s on 8
        cores: rows idle (1.348 mA) and drive_tt (0.358%) met at tt, and iq_cal (0.948 to 1.031 mA) over
        its 10 runs there
+
+Review of the standby mode, before design
+-----------------------------------------
+
+The plan's modes (reset, standby, wake, calibration on the first wake, operation and sleep, with an enable
+pin) were reviewed once before design, by one reviewer with the specification, the plan and the circuits
+as then built. The plan carries each fix. The last column names the row or test that now covers it, with
+figures from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Standby left sukha_bias on. Its vbp, vbpc and vbnc branches serve only the OTA and draw 40 uA
+       beside iref's 10 uA, against a standby budget of 20 uA.
+     - fails the standby budget
+     - sukha_sby gates vbn into vbng for the bias branches and the comparator and into vbnd for the DAC,
+       and pulls vbp to vdd while held. Only iref's diode stays on.
+     - row standby_ua of the modes bench at tt ({W1})
+   * - W2
+     - With the stage held off, the mute's tap still joined the input to the jack through 7.5 kohm:
+       3.3 mV for 0.8 V peak into 32 ohm, and most of the input into 10 kohm.
+     - breaks standby silence
+     - A W 250 PMOS breaks the input at the inn end of Rin, with a matched always-on twin in series with
+       Rf. The break and the tap conduct only while released and from later ramp steps.
+     - rows feedthrough (32 ohm, modes bench) and feedthrough_line (10 kohm, standby bench) ({W2})
+   * - W3
+     - rst_n is asynchronous, so a reset in operation dropped the mute and the gate holds within
+       nanoseconds, faster than the loop: about 9 to 10 mV for each nanosecond of skew between the holds.
+     - fails the pop budget
+     - The mode block of sukha_cal is reset directly by rst_n only while the analog side reports the stage
+       held (input live). While the stage is live, rst_n reaches the mode outputs through its
+       synchroniser and runs the sleep sequence. Only the code returns to nominal at once.
+     - logic bench case "reset during operation" (rel falls 7 cycles after the mute); row pop_reset ({W3})
+   * - W4
+     - Releasing the stage by weakening the gate holds left the loop out of control, with the NMOS array
+       turning on first: 9 to 15 mV by hand.
+     - fails the pop budget
+     - The holds open in one step with every DAC current off, and the DAC's fixed currents then come up
+       in four legs, one a cycle, so the quiescent current rises under the loop. Sleep runs in reverse.
+     - rows pop_wake and pop_sleep at every corner ({W4}); the modes bench at sf and fs (doc/crossings.rst)
+   * - W5
+     - The wake summed to 13 to 16 cycles against 12.
+     - fails the wake budget
+     - A wake sequence of its own: synchroniser, release and four ramp steps, one cycle of settling, then
+       the unmute edge.
+     - row wake_cycles ({W5}); logic bench case "wake cycle count"
+
+Review of the modes as built, before they were drawn into circuits
+-----------------------------------------------------------------
+
+Before the circuits were written, the concrete design of the modes (the status input live, the DAC ramp
+in four legs, the PMOS break and the mute's slow edges) was given to one reviewer with the specification
+and the plan, who worked cases through it by hand. Each fix was built as asked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - A PMOS break with its well at vdd has at most 0.1 V of overdrive at vcm 1.5 V at ss, -20 C, so a
+       0.8 V peak signal clips, and the even terms of the break and its twin add.
+     - breaks function
+     - W/L 500 for both. The break's well goes to its Rin side while it conducts and to vdd while it is
+       open. The twin's well sits at inn.
+     - rows drive and thd at every corner ({V1})
+   * - V2
+     - Wake with a tone at the input: the break closed at once and the tap conducted before the loop
+       could drive the output. Sleep: the tap still conducted with the output undriven.
+     - breaks function
+     - The tap conducts only while released, muted and from the ramp's second step, the break only from
+       the third step. Both are open by construction while held.
+     - rows pop_wake and pop_sleep ({V2}); with a tone at the input see X2 and X3
+   * - V3
+     - The hold node's PMOS pull-up gave nothing below 1 V of vdd, so from 1 to 2 V of the ramp the holds
+       were off and live read 1.
+     - breaks function
+     - A 1.5 Mohm poly pull-up, which follows vdd from 0 V.
+     - row pop at every corner, both supplies and five samples ({V3}); row pop_standby
+   * - V4
+     - With the DAC off the floating pair bridged the two gate holds in standby, tens of microamps at ss.
+     - fails the standby budget
+     - While held, fp is clamped to vddo and fn to vsso.
+     - row standby_ua; the modes bench prints the standby current at every corner ({V4})
+   * - V5
+     - An RC on the mute switch gates crosses the switching window in 40 to 175 ns, so the unmute is not
+       slowed where it matters.
+     - risk
+     - Each mute switch gate is driven by an inverter of L 20 devices onto 1.8 pF, with no bias current,
+       so a switch changes state over 0.55 to 1.2 us at every corner.
+     - rows pop_wake (the unmute) and pop_sleep (the mute)
+   * - V6
+     - With rel a step of its own, the wake had no margin against 12 cycles.
+     - no margin
+     - The calibrated wake settles one cycle before the unmute.
+     - row wake_cycles ({V6})
+   * - V7
+     - A clock that stops in operation leaves a later reset unable to mute or hold the stage.
+     - risk
+     - None in the circuit. The clock must run through every transition, a reset in operation included.
+       The README's pin table says so.
+     - logic bench case "stopped clock during a transition"
+   * - V8
+     - A later supply monitor must cut the DAC alone, which a shared vbng can't do.
+     - risk for planned work
+     - The DAC has its own gated line, vbnd.
+     - none yet; the monitor is planned
+   * - V9
+     - In simulation the flops start unknown; a bench that starts with vdd up, or a live that starts high,
+       could leave rel unknown.
+     - benches
+     - The mode outputs are ANDed with the mode block's reset, which is active from time zero whenever
+       live starts low. The logic bench models live as rel delayed by 0.5 us and adds a case that starts
+       with live high.
+     - row logic_reset; logic bench case "live high at time zero"
+
+Review of the additions made while building the modes
+------------------------------------------------------
+
+Seven changes came in while the modes were built on transistors: a second, delayed hold on gn, MOS
+capacitors on fp and fn, a slow gate and a switched well for the break, a capacitor across Rf, a 20 kohm
+keeper that opens while held, and a precharge of the hold capacitor from vcm. One reviewer with the
+specification, the plan and a description of these changes worked cases through them by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - Precharged from vcm alone, the hold capacitor drew 66 pC through vcm's 25 kohm during the ramp, so
+       vcm and hold lagged by tens of millivolts at the release, against the rule that vcm carries no
+       current.
+     - fails a budget with an undecoupled vcm
+     - A second 40 pF from hold to a plate that is tied to vdd while held splits the supply, so hold
+       follows vdd/2 with no current. vcm only trims what the split leaves, through an NMOS.
+     - rows pop and pop_standby; the modes bench's power-up ({X1})
+   * - X2
+     - Wake with a tone at the input: the tap conducted on the first ramp step, before the loop could
+       drive the output, so the input reached a 10 kohm load through 7.5 kohm for up to 1.4 us.
+     - breaks function with a signal at the input
+     - The tap now conducts from the second step and the break from the third. At ss the loop can still
+       be short of control when the tap closes, so a signal at the input during a wake or a sleep is not
+       budgeted: the codec must hold the input at mid-supply through both, as the pin table says.
+     - not covered by a bench; listed in the README's pin rules
+   * - X3
+     - Sleep with a tone at the input: the break's slow gate had not blocked the input when the tap
+       opened, so the output followed the input for a fraction of a microsecond at ss.
+     - breaks function with a signal at the input
+     - The break now opens one ramp step before the tap. As for X2, a signal during a sleep is not
+       budgeted.
+     - as X2
+   * - X4
+     - At ss the break's slow gate closes the break late in the wake, close to the unmute edge.
+     - risk
+     - None beyond X2's order. The wake's pop and cycle count are measured at every corner.
+     - rows pop_wake and wake_cycles at ss_cold ({X4})
+   * - X5
+     - A PMOS in the precharge gate puts a p+ junction on the vcm pin in a well at vdd, which a decoupled
+       vcm forward-biases when vdd dips.
+     - risk
+     - The precharge gate is an NMOS alone.
+     - none; by construction
+   * - X6
+     - The break gate's capacitor returned to vss, so the gate lagged vdd by a volt during the ramp and the
+       break could conduct with a large input.
+     - risk
+     - The capacitor returns to vdd, so the gate follows the supply up from 0 V.
+     - row pop_standby and feedthrough_line
+   * - X7
+     - The delayed gn hold might not re-arm on a short hold.
+     - risk
+     - None needed: its gate is pulled up at once by a W 2 PMOS while held, and only its release is slow.
+     - logic bench case "en toggled mid-wake"; the circuit as drawn
+   * - X8
+     - The break's well switches move 1.5 V in 0.1 to 0.3 us, and the drain junction puts 0.1 to 0.25 pC on
+       inn, 3 to 25 mV by hand.
+     - risk for the pop budget
+     - None. The well's charge goes to rin_end, which the tap holds at the output, and the measured wake
+       and sleep pops stay under the budget at every corner.
+     - rows pop_wake and pop_sleep ({X8})
+   * - X9
+     - With the MOS capacitors on fp and fn, the quiescent current stays near zero for the first steps and
+       then rises within about 0.35 us, so the four steps no longer shape it.
+     - note
+     - None. The design note on the first DAC step says so.
+     - row pop_wake

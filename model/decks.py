@@ -94,7 +94,7 @@ xlvlunmute vdd dvdd 0 unmute run sukha_lvl
 vclk clkdrive 0 CLOCK
 rclk clkdrive clk 1k
 
-xfb in inn fb vdd 0 run holdb u1 u0 sukha_fb
+xfb in inn fb vdd 0 run holdb u1 u0 vcm sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 """ + STAGE
@@ -146,7 +146,8 @@ vu0 u0 0 {{vdd}}
 vin in 0 {{vdd/2 + 0.1}}
 vinn inn 0 {{vdd/2}}
 vout out 0 {{vdd/2}}
-xfb in inn out vdd 0 run holdb u1 u0 sukha_fb
+vvcm vcm 0 {{vdd/2}}
+xfb in inn out vdd 0 run holdb u1 u0 vcm sukha_fb
 
 .control
 op
@@ -206,7 +207,7 @@ runmute unmutedrive unmute 1k
 xlvlunmute vdd dvdd 0 unmute run sukha_lvl
 vclk clkdrive 0 0
 rclk clkdrive clk 1k
-xfb in inn out vdd 0 run holdb u1 u0 sukha_fb
+xfb in inn out vdd 0 run holdb u1 u0 vcm sukha_fb
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 {stage}
 .control

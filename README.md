@@ -7,26 +7,35 @@ common-source PMOS and NMOS output arrays through a floating class-AB pair, with
 output.
 
 The quiescent current of the output arrays is set by replica stacks, so it holds against supply changes.
-Mismatch between the replica and the arrays still moves it, so at start-up the driver measures it with 1:100
-sense units in both arrays, compares their mean with the 10 uA reference, and trims the replica current with
-a 5-bit successive-approximation search. The sense units and the replica units share their array's supply
-pin and well, so a drop in the board's array supply path moves all three alike. Every device is a 5 V
-g5v0d10v5 transistor or a kit passive of sky130A. The output core sukha_out is drawn in Magic and is
-simulated from its extracted netlist.
+Mismatch between the replica and the arrays still moves it, so on its first wake after reset the driver
+measures it with 1:100 sense units in both arrays, compares their mean with the 10 uA reference, and trims
+the replica current with a 5-bit successive-approximation search. The sense units and the replica units
+share their array's supply pin and well, so a drop in the board's array supply path moves all three alike.
+Every device is a 5 V g5v0d10v5 transistor or a kit passive of sky130A. The output core sukha_out is drawn
+in Magic and is simulated from its extracted netlist.
+
+The driver keeps the jack quiet through every change of mode. From vdd = 0, and whenever rst_n or the
+enable pin en is low, the standby block sukha_sby holds both output arrays off at their gates, the input is
+broken at the inn end of Rin, and every bias branch but iref's diode is off. A wake opens the holds with
+every DAC current off and then raises the DAC's currents in four steps, one a clock cycle, so that the
+quiescent current comes up under the loop. The mute then lets go on a slow edge. The first wake after reset
+calibrates, and later wakes only settle. Sleep, and a reset during operation, run the same steps backwards.
 
 ```
               Rf 10k
-        +-----/\/\/---------------------+
-  in --/\/\/--+ inn                      |
-      Rin 10k |  +----------+  gp  +-----+-----------------+
-              +--| sukha_ota|----->| sukha_out             |-- out --[32R || 100p]-- vmid
-  vcm -----------| folded   |  gn  | Mp, Mn arrays, sense, |
-                 | cascode  |----->| floating pair, replica|
-                 +----------+      +--+------+------+------+
-  iref --> sukha_bias --+        rp, fp|  rn, fn|   |sp, sn
-                        +--> sukha_dac +------+     +--> sukha_icmp --> cmp --> sukha_cal --> trim[4:0]
-                        |        ^ t[4:0] (vdd)       20.3 uA ^   ^ clk (latch)      |
-                        |        +---- sukha_lvl x5 <--------------------------------+ (dvdd)
+        +-----/\/\/-----------------------+
+  in --/\/\/--/ --+ inn                    |
+      Rin 10k break|  +----------+  gp  +-+-------------------+
+                   +--| sukha_ota|----->| sukha_out           |-- out --[32R || 100p]-- vmid
+  vcm ----------------| folded   |  gn  | Mp, Mn arrays,      |
+                      | cascode  |----->| sense, floating pair|
+                      +----------+      | and replica         |
+                         holds -------->+--+------+-------+---+
+  iref --> sukha_bias --+   sukha_sby      rp, fp | rn, fn|   | sp, sn
+                        |   ^ rel  | live         |       |   +--> sukha_icmp --> cmp --+
+                        +--> sukha_dac <----------+-------+                              |
+                             ^ t[4:0], ramp[3:0] (vdd)                                    v
+                             +--- sukha_lvl x10 <--- trim, ramp, unmute --- sukha_cal <-- clk, rst_n, en
 ```
 
 ## Results
@@ -89,15 +98,17 @@ Most benches are plain ngspice decks. sn_loop and model are Python commands that
 own decks on the netlists that signoff hands them. signoff runs them at the corners of the specification:
 tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 85 C,
 low), with the rows that the specification sets on mismatch and supply. rtl and flow run once, with no
-corner. The benches with the logic in the loop run the
-SystemVerilog of sukha_cal in Icarus through ngspice's d_cosim, behind ADC and DAC bridges with 20 ns edges
-and 1 kohm drivers.
+corner. The benches with the logic in the loop run the SystemVerilog of sukha_cal in Icarus through
+ngspice's d_cosim, behind ADC and DAC bridges with 20 ns edges and 1 kohm drivers whose level follows dvdd,
+since the logic's outputs can't rise above its own supply while it ramps (benches/harness.inc).
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| startup | the core and the logic from a 10 us ramp of both supplies, calibration, then idle at zero input | iq_ma, cal_cycles, idd_ma, vos_mv, pop_mv, code_end, sink_margin_mv, source_margin_mv |
+| startup | the core and the logic from a 10 us ramp of both supplies with en high, calibration, then idle at zero input; the pop runs from the start of the ramp to 20 us after done | iq_ma, cal_cycles, idd_ma, vos_mv, pop_mv, code_end, sink_margin_mv, source_margin_mv |
 | cal_input | as startup, with 100 mV at the input until after done | iq_ma, code_end |
 | drive | calibration, then a 10 kHz sine of 1.6 Vpp at the output into 32 ohm \|\| 100 pF | err_pct |
+| modes | into 32 ohm \|\| 100 pF: power-up with en high and calibration, one period of a 20 kHz tone at 0.8 V peak, sleep (en falls at 95 us), standby with half a period of 10 kHz at 0.8 V peak at the input, wake (en rises at 180 us), reset in operation (rst_n falls at 205 us) | pop_power_mv, pop_sleep_mv, pop_wake_mv, pop_reset_mv, standby_ua, feedthrough_mv, wake_cycles |
+| standby | into 10 kohm \|\| 100 pF: power-up with en low, reset released, standby with half a period of 10 kHz at 0.8 V peak at the input | pop_mv, standby_ua, feedthrough_mv |
 | loop | untrimmed current at codes 0, 10 and 31, trim searches with the transistor comparator with and without 1 ohm in each array supply path, then the loop gain into 32 ohm \|\| 100 pF and 10 kohm \|\| 100 pF, calibrated and muted, and into the line load with vcm undecoupled | iq_code0_ma, iq_code10_ma, iq_code31_ma, iq_trim_ma, supply_shift_pct, hold_mv, pm_deg, pm_line_deg, gain_3k_db, pm_mute_deg, pm_mute_line_deg, pm_vcm_bare_deg |
 | noise | .noise at the nominal code, 20 Hz to 20 kHz, referred to the input | vn_uvrms |
 | icmp | sukha_bias and sukha_icmp, sense currents 0.5% above and then below the threshold | level_pct |
@@ -116,7 +127,13 @@ drives the input with no source resistance, so that only the driver's own noise 
 bench breaks the loop with a 0 V source between the output and the feedback network for its AC runs only.
 The drive figure err_pct is the largest deviation of out from the inverted input over one whole period, after the output offset is removed, as a
 percentage of 0.8 V. cal_cycles counts 1 us cycles from the start of the ramp to the point after done from
-which the quiescent current stays within 1% of its final value.
+which the quiescent current stays within 1% of its final value. Each pop is the largest abs(out - vmid)
+over 20 us from the edge of en or rst_n that starts the transition. The standby current is the mean of the
+vdd, vddo and dvdd supply currents, iref's 10 uA included, over 10 us of standby with the clock running.
+The logic's own supply current is not in it, since Icarus models no current. The feedthrough is the
+largest abs(out - vmid) while the tone plays in standby. wake_cycles counts 1 us cycles from en rising to
+the point where the NMOS gates of both mute switches have fallen below vdd/2, below which a switch whose
+channel sits at mid-supply no longer conducts.
 
 ## Pins
 
@@ -130,19 +147,27 @@ which the quiescent current stays within 1% of its final value.
 | vcm | input | vdd/2 | reference from a source of up to 25 kohm, decoupled by the codec; carries no current in either mode |
 | out | output | vcm +- 0.8 V | into 32 ohm or more, returned to the codec's mid-supply node |
 | iref | input | 10 uA | reference current flowing in |
-| clk | input | 1 MHz, dvdd level | calibration clock |
-| rst_n | input | dvdd level | asynchronous reset, active low |
-| done | output | dvdd level | calibration finished |
+| clk | input | 1 MHz, dvdd level | calibration and mode clock |
+| rst_n | input | dvdd level | reset, active low |
+| en | input | dvdd level | enable: high to operate, low for standby |
+| done | output | dvdd level | calibrated since the last reset, held through standby |
 | trim[4:0] | output | dvdd level | trim code |
 
-The codec releases rst_n once both supplies are up, and calibration then runs by itself. The clock must run
-until done rises. vcm and vmid must be settled before rst_n is released. Until done rises the input is
-muted: a switch hands the input current from a tap of Rin to the output, and inn is tied through one
-resistor unit to an on-chip 40 pF hold capacitor, so a signal at the input can't add load current to the
-sense units and nothing loads vcm. By our estimate the input current through the tap switch moves the
-output by about 2 mV for 100 mV at the input, and by about 13 mV for a full-scale input, which would shift
-the calibrated current by a few percent, so in should stay at vcm until done. Reset returns the code to the
-nominal 01010 at once, and mutes the input again.
+The codec releases rst_n only once both supplies are up, and with en high the driver then wakes and calibrates
+by itself. With en low it stays in standby and calibrates on its first wake. vcm and vmid must be settled
+before rst_n is released. The clock must run through every transition: the wake, the sleep, and a reset in
+operation, which mutes and ramps the stage down before it holds it. Only the code returns to the nominal
+01010 at once on a reset, and done falls at once. A clock that stops during a transition leaves the stage
+where it is until the clock returns.
+
+The input must stay at vcm during the calibration and during each wake and sleep. During the search the
+input is muted: a switch hands the input current from a tap of Rin to the output, and inn is tied through
+one resistor unit to an on-chip 40 pF hold capacitor, so a signal can't add load current to the sense
+units. By our estimate the input current through the tap switch moves the output by about 2 mV for 100 mV
+at the input, which shifts the calibrated current by a few percent. By hand analysis (findings X2 and X3
+of doc/design_review.rst, not simulated), a wake and a sleep each pass through a ramp step where the tap
+already conducts while the stage does not yet drive the output, so a signal at the input would then reach
+the jack. In standby the input may carry a signal, which the break keeps off the jack.
 
 ## Layout of the repository
 
