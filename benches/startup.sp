@@ -28,7 +28,7 @@ vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd})
 .save @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
-.tran 10n 60u
+.tran 10n 55u
 
 .control
 set wr_singlescale

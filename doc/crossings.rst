@@ -218,3 +218,58 @@ open loop: 17 mV above out at ss_cold_3v6, 61 mV below at ff_hot_3v0, 85 mV abov
 and 124 mV below at ff_hot_rc_high. The N side is held within 2 mV of out by its loop. The closest case,
 -0.75% at ff_hot_rc_high, is 0.25% inside the row. The runs have no mismatch, so they
 say nothing about the spread between parts.
+
+The four crossings above were run before the standby block, the DAC's ramp legs and the input break
+went in, and were not run again on the tree with the modes.
+
+Modes at the skewed processes and with dvdd late
+------------------------------------------------
+
+The wake and sleep release and close the P and N arrays in turn, so their pops were also run where the P
+and N thresholds are moved apart: the sf and fs process corners at 3.3 V and 27 C, with nominal passives.
+The power-up was run once more at tt with dvdd 5 us behind vdd. There the codec releases rst_n 5 us later,
+once both supplies are up, and every later event of the bench moves with it (bench modes_late). Each
+figure comes from one `signoff sim` of the modes bench with no mismatch samples, through
+signoff/crossings/crossings.toml, on the circuits of commit 02bc8a5 on 2026-12-25. `make crossings` runs
+the same three. The load is 32 ohm || 100 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - sf
+     - fs
+     - tt, dvdd 5 us late
+   * - power-up pop to 5 us after done, mV
+     - 7.56
+     - 2.19
+     - 3.63
+   * - sleep pop, mV (pop_sleep, 10)
+     - 1.75
+     - 1.61
+     - 1.57
+   * - wake pop, mV (pop_wake, 10)
+     - 7.76
+     - 2.08
+     - 3.65
+   * - reset pop, mV (pop_reset, 10)
+     - 1.75
+     - 1.61
+     - 1.56
+   * - standby current, uA (standby_ua, 20 at tt)
+     - 10.48
+     - 10.46
+     - 10.47
+   * - feedthrough into 32 ohm, mV (feedthrough, 1)
+     - 0.00005
+     - 0.00003
+     - 0.00004
+   * - wake, cycles (wake_cycles, 12)
+     - 10.79
+     - 11.21
+     - 10.99
+
+Every row holds. The wake's pop is largest at sf, 7.76 mV against 2.08 mV at fs and 3.65 mV at tt, so
+the order in which the two arrays reach their thresholds matters, but the cause at sf was not examined
+further. A late dvdd changes nothing, since the holds are on by construction while the logic is
+unpowered.

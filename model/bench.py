@@ -67,11 +67,11 @@ class Corner:
     def record_draws(self, name, values):
         self.draws[name] = {probe: values[probe] for probe in self.probes}
 
-    def check_draws(self):
-        """Every deck saw the same mismatch draws as the driver's deck."""
-        reference = self.draws.get("driver")
+    def check_draws(self, against="driver"):
+        """Every deck saw the same mismatch draws as the driver's deck (or another, named)."""
+        reference = self.draws.get(against)
         if reference is None:
-            raise BenchError("the driver's deck printed no draws")
+            raise BenchError(f"the {against} deck printed no draws")
         for name, draws in self.draws.items():
             differ = [probe for probe, value in draws.items() if value != reference[probe]]
             if differ:
@@ -99,7 +99,7 @@ class Found:
 FIXED_SENSE_A = 9e-6
 CROSSING_LOW_A = 9.5e-6
 CROSSING_HIGH_A = 14e-6
-CROSSING_STEPS = 12
+CROSSING_STEPS = 10
 # extra trim currents for the output stage, reaching past both ends of the DAC's range
 STAGE_TRIMS_A = [-0.7e-6, 2.3e-6, 5.3e-6, 8.3e-6, 10.3e-6]
 NEAR_PASSES = 3
@@ -268,9 +268,39 @@ def noise_figures(corner, code):
     }, frequency, density
 
 
-def main():
+def model_alone(corner):
+    """The model's own calibration from its block decks, with no run of the whole driver. The draws can
+    then only be held against each other, which shows nothing where there is mismatch, so this runs at
+    the corners alone."""
+    if corner.sample:
+        raise BenchError("the block decks alone run at the corners only, since with mismatch their draws "
+                         "must be checked against the driver's deck")
+    threshold = comparator(corner)
+    dac_p, dac_n = dacs(corner)
+    side_p, side_n, code_model, iq_model = model_calibration(corner, threshold, dac_p, dac_n)
+    corner.check_draws(against="comparator")
+    copy_p, copy_n = dac_p.current(code_model), dac_n.current(code_model)
+    return {
+        "threshold_ua": threshold.reference * 1e6,
+        "polarity": threshold.polarity,
+        "gain_p": side_p.gain(copy_p),
+        "gain_n": side_n.gain(copy_n),
+        "code_model": code_model,
+        "iq_model_ma": iq_model * 1e3,
+    }
+
+
+def main(argv):
+    if argv not in ([], ["--blocks"]):
+        print("usage: python -m model.bench [--blocks]", file=sys.stderr)
+        return 2
     try:
         corner = Corner(os.environ)
+        if argv == ["--blocks"]:
+            figures = model_alone(corner)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         figures = {}
 
         # quiescent current, the model's from its block decks and the driver's own calibration
@@ -339,4 +369,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

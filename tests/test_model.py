@@ -345,6 +345,9 @@ def test_equal_draws_pass_and_one_moved_draw_fails(tmp_path):
         corner_with_draws(tmp_path, {"driver": same, "dac": moved}).check_draws()
     with pytest.raises(bench.BenchError, match="driver"):
         corner_with_draws(tmp_path, {"dac": same}).check_draws()
+    corner_with_draws(tmp_path, {"comparator": same, "dac": dict(same)}).check_draws(against="comparator")
+    with pytest.raises(bench.BenchError, match="dac deck"):
+        corner_with_draws(tmp_path, {"comparator": same, "dac": moved}).check_draws(against="comparator")
 
 
 def test_sample_runs_are_told_by_the_seed(tmp_path):
@@ -433,8 +436,17 @@ def test_table_refuses_a_missing_file(tmp_path):
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_DVDD"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main() == 1
+    assert bench.main([]) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+    assert bench.main(["--blocks"]) == 1
+    assert bench.main(["--fast"]) == 2
+
+
+def test_block_decks_alone_refuse_a_mismatch_sample(tmp_path, monkeypatch):
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_DVDD": "1.8", "SIGNOFF_SEED": "3"}
+    with pytest.raises(bench.BenchError, match="corners only"):
+        bench.model_alone(bench.Corner(environment))
 
 
 # sweep record

@@ -224,7 +224,7 @@ def drive(folder, period=100e-6, start=None, full_scale=0.8):
     time = column(table, "time")
     out, source, vcm = column(table, "out"), column(table, "vin"), column(table, "vcm")
     if start is None:
-        start = float(os.environ.get("DRIVE_START", "140e-6"))
+        start = float(os.environ.get("DRIVE_START", "60e-6"))
     return {"err_pct": tracking_error_pct(time, out - vcm, vcm - source, period, start, full_scale)}
 
 
