@@ -144,11 +144,12 @@ Electrical characteristics
 --------------------------
 
 The figures come from the run of ``signoff run signoff/sukha.toml`` and ``signoff run
-signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit 49a2b8a on 2026-12-25. Both ended
-SIGNOFF PASS. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives high) and ff_hot (ff,
-3.6 V, 85 C, passives low). Typical is tt. Where a row sets mismatch, the worst is over 5 fixed seeds at
-both supplies of every corner. "Extracted core" means sukha_out from its extracted layout (capacitance
-only) and every other block from its schematic. The load is 32 ohm || 100 pF unless stated.
+signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit d4f7c0e on 2026-12-25, except
+the two THD rows marked as older. Both ended SIGNOFF PASS. The corners are tt (3.3 V, 27 C), ss_cold (ss,
+3.0 V, -20 C, passives high) and ff_hot (ff, 3.6 V, 85 C, passives low). Typical is tt. Where a row sets
+mismatch, the worst is over 5 fixed seeds at both supplies of every corner. "Extracted core" means
+sukha_out from its extracted layout (capacitance only) and every other block from its schematic. The load
+is 32 ohm || 100 pF unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -161,104 +162,146 @@ only) and every other block from its schematic. The load is 32 ohm || 100 pF unl
      - Source
    * - Quiescent current after calibration
      - zero input, mean of both arrays
-     - 0.988 mA
-     - 0.948 to 1.037 mA
+     - 0.999 mA
+     - 0.940 to 1.037 mA
      - 0.85 to 1.15 mA
      - extracted core
    * - Calibration time
      - from the start of a 10 us supply ramp to a settled current
-     - 29.6 cycles
-     - 29.7 cycles
+     - 32.5 cycles
+     - 32.8 cycles
      - 40 cycles
      - extracted core
    * - Phase margin
      - calibrated, 32 ohm || 100 pF
-     - 87.0 deg
-     - 86.1 deg
+     - 86.9 deg
+     - 85.6 deg
      - at least 50 deg
      - extracted core
    * - Phase margin
      - calibrated, 10 kohm || 100 pF
-     - 66.3 deg
-     - 61.1 deg
+     - 71.4 deg
+     - 64.3 deg
      - at least 50 deg
      - extracted core
    * - Phase margin while muted
      - 32 ohm and 10 kohm, each || 100 pF
-     - 80.4, 66.7 deg
-     - 76.1, 59.8 deg
+     - 79.5, 65.3 deg
+     - 75.1, 58.0 deg
      - at least 50 deg
      - extracted core
    * - Unity-gain frequency
      - calibrated, 32 ohm || 100 pF
-     - 2.86 MHz
+     - 2.49 MHz
      -
      -
      - extracted core
    * - Loop gain at 3 kHz
      - calibrated
      - 59.6 dB
-     - 56.5 dB
+     - 56.4 dB
      - at least 55 dB
      - extracted core
    * - THD at 1 kHz
      - 1.6 Vpp
-     - -84.9 dB
-     - -82.6 dB
+     - -85.0 dB
+     - -82.5 dB
      - at most -60 dB (stretch -70 dB)
      - model
    * - THD at 1 kHz
-     - 1.6 Vpp, transistor transient
+     - 1.6 Vpp, transistor transient, before the modes (commit 6ed482e)
      - -87.4 dB
      - -83.5 dB
      -
      - extracted core, ``make thd-sweep``
    * - THD at 20 kHz
-     - 1.6 Vpp
+     - 1.6 Vpp, before the modes (commit 6ed482e)
      - -58.9 dB
      - -57.8 dB
      -
      - model, ``make thd-sweep``
    * - Input-referred noise
      - 20 Hz to 20 kHz, from .noise
-     - 5.69 uVrms
+     - 5.68 uVrms
      - 6.15 uVrms
      - at most 12 uVrms
      - extracted core
    * - Idle supply current
      - calibrated, tt
-     - 1.35 mA
+     - 1.36 mA
      -
      - at most 3 mA
      - extracted core
    * - Tracking of a 1.6 Vpp output
      - 10 kHz sine, largest error over a period
-     - 0.36%
-     - 0.41%
+     - 0.39%
+     - 0.44%
      - at most 2%
      - extracted core
    * - Output offset, untrimmed
      - zero input
      - -0.05 mV
-     - -5.22 to 1.07 mV
+     - -2.65 to -0.40 mV
      - reported
      - extracted core
-   * - Start-up pop
-     - largest abs(out - vmid) from the ramp to 5 us after done
-     - 408 mV
-     - 248 to 475 mV
-     - reported
+   * - Power-up pop
+     - en high, largest abs(out - vmid) from the ramp to 20 us after done
+     - 3.61 mV
+     - 8.68 mV
+     - at most 10 mV
+     - extracted core
+   * - Power-up pop into a line
+     - en low, 10 kohm || 100 pF
+     - 5.88 mV
+     - 9.54 mV
+     - at most 10 mV
+     - extracted core
+   * - Wake pop
+     - calibrated, largest abs(out - vmid) over 20 us from en rising
+     - 3.65 mV
+     - 4.14 mV
+     - at most 10 mV
+     - extracted core, no mismatch
+   * - Sleep pop
+     - over 20 us from en falling
+     - 1.57 mV
+     - 2.09 mV
+     - at most 10 mV
+     - extracted core, no mismatch
+   * - Reset pop
+     - in operation, over 20 us from rst_n falling
+     - 1.56 mV
+     - 2.07 mV
+     - at most 10 mV
+     - extracted core, no mismatch
+   * - Wake time
+     - en rising to both mute switches off
+     - 11.0 cycles
+     - 11.6 cycles
+     - at most 12 cycles
+     - extracted core, no mismatch
+   * - Standby supply current
+     - vdd, vddo and dvdd, clock running, iref's 10 uA included, logic not included
+     - 10.47 uA
+     - 10.61 uA (ff_hot)
+     - at most 20 uA at tt
+     - extracted core
+   * - Standby feedthrough
+     - 0.8 V peak at 10 kHz at the input, 32 ohm and 10 kohm
+     - 0.04 uV, 0.011 mV
+     - 0.22 uV, 0.055 mV
+     - at most 1 mV
      - extracted core
    * - Model against transistors, calibrated current
      - model from its block decks, against the whole driver's calibration, 5 samples at every corner
-     - 0.0074%
-     - 0.011%
+     - 0.0044%
+     - 2.86% (codes 10 and 11)
      - at most 5%
      - model
    * - Sense ratio error
      - array over 100 times its sense unit, quiescent point, sukha_out in the driver
-     - -0.12% (P), 0.004% (N)
-     - -0.77% (P, ff_hot)
+     - -0.11% (P), 0.004% (N)
+     - -0.75% (P, ff_hot)
      - at most 1%
      - extracted core, no mismatch
    * - Comparator level
@@ -269,7 +312,7 @@ only) and every other block from its schematic. The load is 32 ohm || 100 pF unl
      - schematic
    * - Calibration logic slack
      - routed, slow and fast libraries, 5% derate
-     - 0.235 ns
+     - 0.198 ns
      -
      - at least 0 ns
      - OpenROAD, sky130hd
@@ -282,14 +325,16 @@ only) and every other block from its schematic. The load is 32 ohm || 100 pF unl
 
 The drawn output core is 22306 um2, with 4018 fF of extracted wiring. It has no DRC error in KLayout's and
 Magic's decks and matches its schematic in LVS (212 devices, 12 ports). The logic, sukha_cal, was placed and
-routed on a 50 x 50 um die of sky130_fd_sc_hd cells. Its worst slack is hold at the fast corner. Setup has
+routed on a 65 x 65 um die of sky130_fd_sc_hd cells. Its worst slack is hold at the fast corner. Setup has
 more than 27 ns of slack at a 1000 ns period.
 
 Typical curves
 --------------
 
 The figures are made by ``make plots`` (``doc/plots.py``), which runs each bench once at tt and reads what
-it wrote, and the THD figures are drawn from ``doc/thd_sweep.csv``.
+it wrote, and the THD figures are drawn from ``doc/thd_sweep.csv``. The start-up and modes figures were
+drawn from the tt runs of the sign-off named above. The loop, noise and code figures and the THD record
+were made before the modes went in and were not drawn again.
 
 .. figure:: thd_level.png
 
@@ -312,8 +357,15 @@ it wrote, and the THD figures are drawn from ``doc/thd_sweep.csv``.
 
 .. figure:: calibration.png
 
-   Quiescent current and done during start-up (startup bench, extracted core, tt, 3.3 V). The current
-   peaks at 6.4 mA while vdd ramps, then follows the search.
+   Quiescent current and done during start-up (startup bench, extracted core, tt, 3.3 V). The stage is
+   held until rst_n's release, comes up in the four DAC steps from 13 us, settles at the nominal code and
+   then follows the search.
+
+.. figure:: modes.png
+
+   The modes into 32 ohm || 100 pF (modes bench, extracted core, tt, 3.3 V): power-up and calibration, a
+   20 kHz tone, sleep, standby with half a period of 10 kHz at the input, wake and a reset in operation.
+   The output is drawn in millivolts about vmid, with the tones off scale.
 
 .. figure:: noise_density.png
 
@@ -337,6 +389,11 @@ Not measured
 - Only sukha_out is drawn. The OTA, bias, comparator, DAC, level shifters and feedback block are simulated
   from their schematics, and the wiring between the blocks is not extracted. Wire resistance is not
   extracted anywhere.
-- The start-up pop of 248 to 475 mV has no limit and is not fixed. A mode that holds the output stage off
-  until the bias and the loop are up is planned.
+- The pops of the wake, the sleep and the reset, the feedthrough and the standby current were simulated at
+  the three corners without mismatch, and the power-up pop into 32 ohm with mismatch. A signal at the input
+  during a wake or a sleep was not simulated. By hand analysis it would reach the jack for up to about a
+  microsecond, so the codec must hold its output at mid-supply through both.
+- The standby current is taken from the analog blocks alone. The logic's own current at 1 MHz is not in it,
+  since the logic runs in Icarus.
+- A supply that dips below its range with rst_n high is not watched by anything in the driver.
 - No ESD, latch-up or electromigration check was made.

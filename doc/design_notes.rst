@@ -222,7 +222,7 @@ The line load moved at power-up
   While held, the hold capacitor is now cut off from inn (its switch and its keeper open), and a second
   40 pF from hold to a plate tied to vdd splits the supply, so hold follows vdd/2 without current. An NMOS
   to vcm trims what the split leaves. The same bench then gave 5.9, 9.5 and 3.8 mV at tt, ss_cold and
-  ff_hot, the largest while vdd passes 1 V, where the gate holds first conduct.
+  ff_hot. The largest excursion comes while vdd passes about 1 V, and its cause there was not examined.
 
 The break closed late, and the wake's pop grew
   Moving the tap to the second DAC step and the break to the third, so that a signal at the input would

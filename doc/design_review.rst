@@ -292,7 +292,7 @@ Review of the standby mode, before design
 The plan's modes (reset, standby, wake, calibration on the first wake, operation and sleep, with an enable
 pin) were reviewed once before design, by one reviewer with the specification, the plan and the circuits
 as then built. The plan carries each fix. The last column names the row or test that now covers it, with
-figures from the sign-off run named in the README.
+figures from the sign-off run named in the README. The same holds for the two tables that follow.
 
 .. list-table::
    :header-rows: 1
@@ -309,14 +309,14 @@ figures from the sign-off run named in the README.
      - fails the standby budget
      - sukha_sby gates vbn into vbng for the bias branches and the comparator and into vbnd for the DAC,
        and pulls vbp to vdd while held. Only iref's diode stays on.
-     - row standby_ua of the modes bench at tt ({W1})
+     - row standby_ua of the modes bench at tt (10.47 uA at tt, and 10.51 and 10.61 uA at ss_cold and ff_hot)
    * - W2
      - With the stage held off, the mute's tap still joined the input to the jack through 7.5 kohm:
        3.3 mV for 0.8 V peak into 32 ohm, and most of the input into 10 kohm.
      - breaks standby silence
      - A W 250 PMOS breaks the input at the inn end of Rin, with a matched always-on twin in series with
        Rf. The break and the tap conduct only while released and from later ramp steps.
-     - rows feedthrough (32 ohm, modes bench) and feedthrough_line (10 kohm, standby bench) ({W2})
+     - rows feedthrough (32 ohm, modes bench) and feedthrough_line (10 kohm, standby bench) (at most 0.22 uV into 32 ohm and 0.055 mV into 10 kohm)
    * - W3
      - rst_n is asynchronous, so a reset in operation dropped the mute and the gate holds within
        nanoseconds, faster than the loop: about 9 to 10 mV for each nanosecond of skew between the holds.
@@ -324,27 +324,28 @@ figures from the sign-off run named in the README.
      - The mode block of sukha_cal is reset directly by rst_n only while the analog side reports the stage
        held (input live). While the stage is live, rst_n reaches the mode outputs through its
        synchroniser and runs the sleep sequence. Only the code returns to nominal at once.
-     - logic bench case "reset during operation" (rel falls 7 cycles after the mute); row pop_reset ({W3})
+     - logic bench case "reset during operation" (rel falls 7 cycles after the mute); row pop_reset (at most 2.07 mV)
    * - W4
      - Releasing the stage by weakening the gate holds left the loop out of control, with the NMOS array
        turning on first: 9 to 15 mV by hand.
      - fails the pop budget
      - The holds open in one step with every DAC current off, and the DAC's fixed currents then come up
        in four legs, one a cycle, so the quiescent current rises under the loop. Sleep runs in reverse.
-     - rows pop_wake and pop_sleep at every corner ({W4}); the modes bench at sf and fs (doc/crossings.rst)
+     - rows pop_wake and pop_sleep at every corner (at most 4.14 and 2.09 mV); the modes bench at sf and fs (doc/crossings.rst)
    * - W5
      - The wake summed to 13 to 16 cycles against 12.
      - fails the wake budget
      - A wake sequence of its own: synchroniser, release and four ramp steps, one cycle of settling, then
        the unmute edge.
-     - row wake_cycles ({W5}); logic bench case "wake cycle count"
+     - row wake_cycles (at most 11.64 cycles, at ss_cold); logic bench case "wake cycle count"
 
-Review of the modes as built, before they were drawn into circuits
------------------------------------------------------------------
+Review of the modes' concrete design
+------------------------------------
 
 Before the circuits were written, the concrete design of the modes (the status input live, the DAC ramp
 in four legs, the PMOS break and the mute's slow edges) was given to one reviewer with the specification
-and the plan, who worked cases through it by hand. Each fix was built as asked.
+and the plan, who worked cases through it by hand. Each fix was built as asked, except where its row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -361,37 +362,38 @@ and the plan, who worked cases through it by hand. Each fix was built as asked.
      - breaks function
      - W/L 500 for both. The break's well goes to its Rin side while it conducts and to vdd while it is
        open. The twin's well sits at inn.
-     - rows drive and thd at every corner ({V1})
+     - rows drive and thd at every corner (drive at most 0.44%, thd at worst -82.5 dB)
    * - V2
      - Wake with a tone at the input: the break closed at once and the tap conducted before the loop
        could drive the output. Sleep: the tap still conducted with the output undriven.
      - breaks function
-     - The tap conducts only while released, muted and from the ramp's second step, the break only from
-       the third step. Both are open by construction while held.
-     - rows pop_wake and pop_sleep ({V2}); with a tone at the input see X2 and X3
+     - The tap conducts only while released, muted and from the ramp's first step, the break only from
+       the second step. Both are open by construction while held.
+     - rows pop_wake and pop_sleep (at most 4.14 and 2.09 mV); with a tone at the input see X2 and X3
    * - V3
      - The hold node's PMOS pull-up gave nothing below 1 V of vdd, so from 1 to 2 V of the ramp the holds
        were off and live read 1.
      - breaks function
      - A 1.5 Mohm poly pull-up, which follows vdd from 0 V.
-     - row pop at every corner, both supplies and five samples ({V3}); row pop_standby
+     - row pop at every corner, both supplies and five samples (at most 8.68 mV over 30 runs); row pop_standby
    * - V4
      - With the DAC off the floating pair bridged the two gate holds in standby, tens of microamps at ss.
      - fails the standby budget
      - While held, fp is clamped to vddo and fn to vsso.
-     - row standby_ua; the modes bench prints the standby current at every corner ({V4})
+     - row standby_ua; the modes bench prints the standby current at every corner (10.51 and 10.61 uA at ss_cold and ff_hot)
    * - V5
      - An RC on the mute switch gates crosses the switching window in 40 to 175 ns, so the unmute is not
        slowed where it matters.
      - risk
      - Each mute switch gate is driven by an inverter of L 20 devices onto 1.8 pF, with no bias current,
-       so a switch changes state over 0.55 to 1.2 us at every corner.
+       so a switch changes state over 0.55 to 1.2 us at every corner. The mute is slowed too, not made
+       fast as the review asked, since the sleep waits three cycles after it and its pop stays small.
      - rows pop_wake (the unmute) and pop_sleep (the mute)
    * - V6
      - With rel a step of its own, the wake had no margin against 12 cycles.
      - no margin
      - The calibrated wake settles one cycle before the unmute.
-     - row wake_cycles ({V6})
+     - row wake_cycles (at most 11.64 cycles)
    * - V7
      - A clock that stops in operation leaves a later reset unable to mute or hold the stage.
      - risk
@@ -436,27 +438,28 @@ specification, the plan and a description of these changes worked cases through 
      - fails a budget with an undecoupled vcm
      - A second 40 pF from hold to a plate that is tied to vdd while held splits the supply, so hold
        follows vdd/2 with no current. vcm only trims what the split leaves, through an NMOS.
-     - rows pop and pop_standby; the modes bench's power-up ({X1})
+     - rows pop and pop_standby; the modes bench's power-up (pop at most 8.68 mV and pop_standby at most 9.54 mV; the modes bench's power-up 2.81 to 4.22 mV)
    * - X2
      - Wake with a tone at the input: the tap conducted on the first ramp step, before the loop could
        drive the output, so the input reached a 10 kohm load through 7.5 kohm for up to 1.4 us.
      - breaks function with a signal at the input
-     - The tap now conducts from the second step and the break from the third. At ss the loop can still
-       be short of control when the tap closes, so a signal at the input during a wake or a sleep is not
-       budgeted: the codec must hold the input at mid-supply through both, as the pin table says.
+     - None in the circuit. Moving the tap to the second step and the break to the third raised the
+       wake's pop at tt from 3.65 to 9.63 mV (design note), so V2's order stays. A signal at the input
+       during a wake or a sleep is not budgeted, and the README's pin rules ask the codec to hold the
+       input at mid-supply through both.
      - not covered by a bench; listed in the README's pin rules
    * - X3
      - Sleep with a tone at the input: the break's slow gate had not blocked the input when the tap
        opened, so the output followed the input for a fraction of a microsecond at ss.
      - breaks function with a signal at the input
-     - The break now opens one ramp step before the tap. As for X2, a signal during a sleep is not
-       budgeted.
+     - None beyond V2's order, in which the break opens one ramp step before the tap. As for X2, a signal
+       during a sleep is not budgeted.
      - as X2
    * - X4
      - At ss the break's slow gate closes the break late in the wake, close to the unmute edge.
      - risk
      - None beyond X2's order. The wake's pop and cycle count are measured at every corner.
-     - rows pop_wake and wake_cycles at ss_cold ({X4})
+     - rows pop_wake and wake_cycles at ss_cold (2.77 mV and 11.64 cycles at ss_cold)
    * - X5
      - A PMOS in the precharge gate puts a p+ junction on the vcm pin in a well at vdd, which a decoupled
        vcm forward-biases when vdd dips.
@@ -480,7 +483,7 @@ specification, the plan and a description of these changes worked cases through 
      - risk for the pop budget
      - None. The well's charge goes to rin_end, which the tap holds at the output, and the measured wake
        and sleep pops stay under the budget at every corner.
-     - rows pop_wake and pop_sleep ({X8})
+     - rows pop_wake and pop_sleep (at most 4.14 and 2.09 mV)
    * - X9
      - With the MOS capacitors on fp and fn, the quiescent current stays near zero for the first steps and
        then rises within about 0.35 us, so the four steps no longer shape it.

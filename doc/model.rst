@@ -92,8 +92,9 @@ Results
 -------
 
 The figures below are those that the model bench printed in the run of ``signoff run
-signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit 49a2b8a on 2026-12-25. Gain and
-ratio are given at the copy current of the model's code.
+signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit d4f7c0e on 2026-12-25, with the
+standby block and the DAC's ramp legs in the driver. Gain and ratio are given at the copy current of the
+model's code. Rin and Rf include the input break and its twin, which the model's feedback deck measures.
 
 .. list-table::
    :header-rows: 1
@@ -103,63 +104,63 @@ ratio are given at the copy current of the model's code.
      - ss_cold
      - ff_hot
    * - Comparator reference, latched (sum of sense currents)
-     - 20.294 uA
-     - 20.310 uA
-     - 20.393 uA
+     - 20.267 uA
+     - 20.309 uA
+     - 20.257 uA
    * - N mirror gain of the comparator
+     - 0.994
      - 0.998
-     - 0.999
-     - 1.015
+     - 0.994
    * - Translinear gain, P and N (array over output copy)
-     - 99.3, 102.1
-     - 92.7, 94.8
-     - 104.4, 107.8
+     - 100.1, 102.6
+     - 93.4, 94.8
+     - 105.2, 108.7
    * - Sense ratio, P and N
-     - 99.85, 100.00
-     - 100.70, 100.01
-     - 99.13, 100.01
+     - 99.86, 100.00
+     - 100.71, 100.01
+     - 99.12, 100.01
    * - Code, model and driver's calibration
      - 9, 9
      - 13, 13
-     - 7, 7
+     - 6, 6
    * - Calibrated current, model and driver
-     - 0.9883, 0.9884 mA
-     - 0.9973, 0.9973 mA
-     - 1.0039, 1.0039 mA
-   * - iq_error_pct (rows model_iq and model_iq_corners, at most 5%)
-     - 0.0074%
-     - 0.0005%
-     - 0.0058%
+     - 0.9986, 0.9987 mA
+     - 1.0038, 1.0038 mA
+     - 0.9863, 0.9863 mA
+   * - iq_error_pct (row model_iq, at most 5%)
+     - 0.0044%
+     - 0.0034%
+     - 0.0034%
    * - Loop gain at 2, 3 and 5 kHz
      - 62.9, 59.6, 55.3 dB
-     - 64.1, 60.6, 56.2 dB
-     - 58.4, 56.5, 53.3 dB
+     - 64.1, 60.6, 56.3 dB
+     - 58.2, 56.4, 53.2 dB
    * - Third and fifth harmonics, 1.6 Vpp at 1 kHz
-     - -87.9, -90.7 dB
+     - -88.0, -90.7 dB
      - -89.0, -91.4 dB
-     - -85.0, -88.9 dB
+     - -84.9, -88.8 dB
    * - thd_db (rows thd, at most -60 dB, and thd_stretch, -70 dB)
-     - -84.9 dB
+     - -85.0 dB
      - -85.9 dB
-     - -82.6 dB
+     - -82.5 dB
    * - Rin and Rf
-     - 10.00 kohm
-     - 11.04 kohm
-     - 8.90 kohm
-   * - Amplifier alone, input-referred
-     - 2.53 uVrms
-     - 2.36 uVrms
-     - 2.77 uVrms
+     - 10.07 kohm
+     - 11.13 kohm
+     - 8.96 kohm
    * - Noise, model and transistors
-     - 5.68, 5.69 uVrms
+     - 5.68, 5.68 uVrms
      - 5.33, 5.34 uVrms
-     - 6.14, 6.15 uVrms
+     - 6.15, 6.15 uVrms
 
 The same run held the agreement at five mismatch samples at each corner. Over the 15 samples the
-comparator's reference ran from 19.66 to 20.75 uA and the P sense ratio from 92.9 to 107.3, the spread
-that the sense units' matching gives. The untrimmed parts then needed codes 5 to 15, and at every
-sample the model chose the driver's own code. The calibrated currents ran from 0.953 to 1.030 mA, and
-the model stayed within 0.011% of the driver (tt, sample 4).
+comparator's reference ran from 19.93 to 20.46 uA and the P sense ratio from 96.1 to 110.4, the spread
+that the sense units' matching gives. The untrimmed parts then needed codes 5 to 15, and the calibrated
+currents ran from 0.940 to 1.036 mA. At 14 samples the model chose the driver's own code and stayed within
+0.008% of it. At tt, sample 1, the driver chose code 11 (1.003 mA) and the model code 10 (0.974 mA), 2.86%
+apart. That part's current at code 11 lies close to its comparator's threshold, where the driver's latch,
+deciding on the transient with its clock and logic running, and the model's strobed trials can fall on
+either side, but the case was not examined further. Before the modes went in, on the
+tree of commit 49a2b8a, the same row read at most 0.011% with the codes equal at every sample.
 
 The model and the driver agree this closely because at a given code both rest on the same devices with
 the same draws, and the decks differ only in what they leave out: the search's clock and logic, the
@@ -167,8 +168,10 @@ supply ramp and the transient itself. What the row checks is that the model's co
 relations pick the driver's code. A wrong sense ratio or threshold moves the model's current by its own
 size, and a wrong translinear gain moves its code, as the unit tests show. The planted fault
 latch_inputs_swapped turns the latch's decisions round, so the model's comparator takes the opposite
-polarity and its search runs to code 31, as the driver's does. The row iq_model, which holds the model's
-own current to 0.85 to 1.15 mA, then fails with 1.477 to 1.747 mA, in the fault run of the same sign-off.
+polarity and its search runs to code 31, as the driver's does. The row iq_model holds the model's own
+current to 0.85 to 1.15 mA. It is taken from a second command bench, model_cal, which runs the block decks
+alone (``python -m model.bench --blocks``) at the corners, so that the fault's run costs three short runs.
+Under the fault it failed with 1.484 to 1.763 mA in the fault run of the same sign-off.
 
 THD against level and frequency
 -------------------------------

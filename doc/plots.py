@@ -27,7 +27,8 @@ THD_CORNERS = ("tt", "ss_cold", "ff_hot")
 THD_SOURCE = "model"
 
 # bench that feeds each figure
-BENCHES = {"loop": "loop", "iq_code": "model", "calibration": "startup", "noise": "noise", "thd": None}
+BENCHES = {"loop": "loop", "iq_code": "model", "calibration": "startup", "noise": "noise", "thd": None,
+           "modes": "modes"}
 
 WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100
 
@@ -214,13 +215,9 @@ def plot_calibration(runs, out, thd_csv):
     iq_ma = pick(table, "iq", path) * 1e3
     done = pick(table, "done", path)
 
-    # The supply ramp drives the current far above its working range for a moment, so the
-    # scale follows the search from 10 us on and the ramp's peak is given in the legend.
-    after_ramp = time_us >= 10
-    top = math.ceil(np.max(iq_ma[after_ramp]) * 1.15 / 0.25) * 0.25
+    top = math.ceil(np.max(iq_ma) * 1.15 / 0.25) * 0.25
     figure, (axis,) = new_figure()
-    axis.plot(time_us, iq_ma, color="C0", linewidth=0.9,
-              label=f"quiescent current (ramp peak {np.max(iq_ma):.1f} mA, off scale)")
+    axis.plot(time_us, iq_ma, color="C0", linewidth=0.9, label="quiescent current")
     axis.set_ylim(0, top)
     axis.set_xlim(time_us[0], time_us[-1])
     axis.set_xlabel("time (us)", fontsize=8.5)
@@ -238,6 +235,43 @@ def plot_calibration(runs, out, thd_csv):
     vdd = limits_entry("corner", CORNER)["vdd"]
     save(figure, out / "calibration.png",
          f"Start-up calibration, extracted core, {CORNER}, {vdd:g} V (startup bench)")
+
+
+def plot_modes(runs, out, thd_csv):
+    path = run_folder(runs, "modes") / "modes.dat"
+    table = read_table(path)
+    time_us = table["time"] * 1e6
+    offset_mv = pick(table, "offset", path) * 1e3
+    # A tone's own edges and zero crossings are no transition of the driver, so each tone's span is
+    # shaded whole, with 2 us after its end.
+    playing = table["time"][np.abs(pick(table, "input", path)) > 1e-3]
+    if len(playing) == 0:
+        raise PlotError(f"{path} holds no tone at the input")
+    gaps = np.nonzero(np.diff(playing) > 10e-6)[0]
+    starts = np.concatenate(([playing[0]], playing[gaps + 1]))
+    stops = np.concatenate((playing[gaps], [playing[-1]])) + 2e-6
+    tone = np.zeros(len(time_us), dtype=bool)
+    for start, stop in zip(starts, stops):
+        tone |= (table["time"] >= start) & (table["time"] <= stop)
+
+    # The tones swing the output by 0.8 V, so they are drawn off scale and shaded.
+    figure, (axis, logic) = new_figure(rows=2)
+    axis.plot(time_us, np.where(tone, np.nan, offset_mv), color="C0", linewidth=0.8)
+    axis.fill_between(time_us, -12, 12, where=tone, color="0.9", linewidth=0, label="tone at the input")
+    axis.set_ylim(-12, 12)
+    axis.set_ylabel("out - vmid (mV)", fontsize=8.5)
+    axis.legend(fontsize=7.5, loc="upper right", frameon=False)
+
+    for name, shift, colour in (("en", 0.0, "C1"), ("rst", 2.2, "C3"), ("done", 4.4, "C2")):
+        logic.plot(time_us, pick(table, name, path) + shift, color=colour, linewidth=0.9,
+                   label=name.replace("rst", "rst_n"))
+    logic.set_yticks([])
+    logic.set_xlim(time_us[0], time_us[-1])
+    logic.set_xlabel("time (us)", fontsize=8.5)
+    logic.legend(fontsize=7.5, loc="upper right", frameon=False, ncol=3)
+    vdd = limits_entry("corner", CORNER)["vdd"]
+    save(figure, out / "modes.png",
+         f"Power-up, tone, sleep, standby, wake and reset into 32 ohm, {CORNER}, {vdd:g} V (modes bench)")
 
 
 def plot_noise(runs, out, thd_csv):
@@ -356,7 +390,7 @@ def plot_thd(runs, out, thd_csv):
 
 
 PLOTTERS = {"loop": plot_loop, "iq_code": plot_iq_code, "calibration": plot_calibration,
-            "noise": plot_noise, "thd": plot_thd}
+            "noise": plot_noise, "thd": plot_thd, "modes": plot_modes}
 
 
 def main(argv):

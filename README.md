@@ -41,60 +41,74 @@ calibrates, and later wakes only settle. Sleep, and a reset during operation, ru
 ## Results
 
 The figures below come from the runs of `signoff run signoff/sukha.toml` and `signoff run
-signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit 49a2b8a on 2026-12-25, in 21 min 18 s
-on 8 cores. Both ended SIGNOFF PASS, the first with all 25 rows met and nothing pending. "Extracted core"
+signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit d4f7c0e on 2026-12-25, in 27 min 14 s
+on 8 cores. Both ended SIGNOFF PASS, the first with all 33 rows met and nothing pending. "Extracted core"
 means that sukha_out was simulated from its extracted layout (capacitance only) and every other block from
 its schematic. Worst is the worst value over the corners, supplies and mismatch samples that the row sets.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 0.948 mA (greatest 1.037) | tt, 3.6 V, sample 3 | met, extracted core |
-| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 86.1 deg | ff_hot | met, extracted core |
-| cal_time, calibration time | at most 40 cycles | 29.65 cycles | tt, 3.6 V, sample 3 | met, extracted core |
-| thd, THD at 1 kHz, 1.6 Vpp into 32 ohm (model) | at most -60 dB | -82.6 dB | ff_hot | met, model on the extracted core |
-| thd_stretch (model) | at most -70 dB | -82.6 dB | ff_hot | met (stretch) |
+| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 0.940 mA (greatest 1.037) | tt, 3.0 V, sample 3 | met, extracted core |
+| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 85.6 deg | ff_hot | met, extracted core |
+| cal_time, calibration time | at most 40 cycles | 32.76 cycles | ff_hot, 3.6 V, sample 4 | met, extracted core |
+| thd, THD at 1 kHz, 1.6 Vpp into 32 ohm (model) | at most -60 dB | -82.5 dB | ff_hot | met, model on the extracted core |
+| thd_stretch (model) | at most -70 dB | -82.5 dB | ff_hot | met (stretch) |
 | noise, input-referred, 20 Hz to 20 kHz | at most 12 uVrms | 6.15 uVrms | ff_hot | met, extracted core |
-| idle, supply current at typical | at most 3 mA | 1.35 mA | tt | met, extracted core |
-| model_iq, model against the whole driver's calibration, 5 samples at tt | at most 5% | 0.011% | tt, sample 4 | met, model and extracted core |
-| offset, output offset untrimmed | reported | -5.22 to 1.07 mV | every corner, 30 samples | reported, extracted core |
-| drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.36% | tt | met, extracted core |
-| drive, the same at every corner | at most 2% | 0.41% | ff_hot | met, extracted core |
+| idle, supply current at typical | at most 3 mA | 1.36 mA | tt | met, extracted core |
+| model_iq, model against the whole driver's calibration, 5 samples at every corner | at most 5% | 2.86% | tt, sample 1 (codes 10 and 11) | met, model and extracted core |
+| offset, output offset untrimmed | reported | -2.65 to -0.40 mV | every corner, 30 samples | reported, extracted core |
+| drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.39% | tt | met, extracted core |
+| drive, the same at every corner | at most 2% | 0.44% | ff_hot | met, extracted core |
 | logic_bench, failed checks (Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | met |
-| flow_slack, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.235 ns | hold at the fast corner | met, routed on sky130hd |
+| flow_slack, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.198 ns | hold at the fast corner | met, routed on sky130hd |
 | flow_drc, violations after detailed routing | 0 | 0 | | met |
 
-The project's own rows, from the same runs:
+The project's own rows on the modes, from the same runs. Each pop is the largest abs(out - vmid) in its
+transition, and each has a stretch row of 1 mV beside it.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| pop, power-up with en high, from the start of the ramp to 20 us after done, 32 ohm | at most 10 mV | 8.68 mV (least 3.44) | ss_cold, 3.6 V, sample 4 | met, extracted core |
+| pop_wake, wake of a calibrated driver, 32 ohm | at most 10 mV | 4.14 mV | ff_hot | met, extracted core |
+| pop_sleep, sleep from operation, 32 ohm | at most 10 mV | 2.09 mV | ss_cold | met, extracted core |
+| pop_reset, reset during operation, 32 ohm | at most 10 mV | 2.07 mV | ss_cold | met, extracted core |
+| pop_standby, power-up with en low into 10 kohm \|\| 100 pF | at most 10 mV | 9.54 mV | ss_cold | met, extracted core |
+| pop stretch rows | at most 1 mV | 2.07 to 9.54 mV | | missed (stretch) |
+| feedthrough, 0.8 V peak at 10 kHz at the input in standby, 32 ohm | at most 1 mV | 0.22 uV | ff_hot | met, extracted core |
+| feedthrough_line, the same into 10 kohm \|\| 100 pF | at most 1 mV | 0.055 mV | ff_hot | met, extracted core |
+| standby_ua, vdd, vddo and dvdd with the clock running, iref included | at most 20 uA at tt | 10.47 uA | tt | met, extracted core |
+| wake_cycles, en rising to both mute switches off | at most 12 cycles | 11.64 cycles | ss_cold | met, extracted core |
+
+The project's other rows, from the same runs:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | icmp, comparator level at 0.5% from the threshold | at least 90% of dvdd | 99.999% | ff_hot | met, schematic |
 | sn_loop_pm, margin of the loop holding sn at vcm | at least 45 deg | 66.4 deg | ff_hot | met, schematic |
-| iq_cal_input, current after a search with 100 mV at the input | 0.85 to 1.15 mA | 1.024 mA | ss_cold | met, extracted core |
-| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 61.1 deg | ff_hot | met, extracted core |
-| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 76.1 deg | ff_hot | met, extracted core |
-| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 59.8 deg | ff_hot | met, extracted core |
-| pm_vcm_bare, line load, vcm through 25 kohm with no capacitor | at least 50 deg | 60.6 deg | ff_hot | met, extracted core |
-| hold_track, hold capacitor from inn after calibration | at most 10 mV | 0.6 uV | ff_hot | met, extracted core |
+| iq_cal_input, current after a search with 100 mV at the input | 0.85 to 1.15 mA | 1.030 mA | ss_cold | met, extracted core |
+| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 64.3 deg | ff_hot | met, extracted core |
+| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 75.1 deg | ff_hot | met, extracted core |
+| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 58.0 deg | ff_hot | met, extracted core |
+| pm_vcm_bare, line load, vcm through 25 kohm with no capacitor | at least 50 deg | 58.8 deg | ff_hot | met, extracted core |
+| hold_track, hold capacitor from inn after calibration | at most 10 mV | 0.19 uV | ff_hot | met, extracted core |
 | supply_path, calibrated current with 1 ohm in each array supply path | at most 0.3% | 0.027% | ss_cold | met, extracted core |
-| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.5 dB | ff_hot | met, extracted core |
-| pop, start-up pop, abs(out - vmid) to 5 us after done | reported | 248 to 475 mV | every corner, 30 samples | reported, extracted core |
-| model_iq_corners, the same at 5 samples at every corner | at most 5% | 0.011% | tt, sample 4 | met, model and extracted core |
-| iq_model, the model's own calibrated current | 0.85 to 1.15 mA | 0.988 mA (greatest 1.004) | tt | met, model on the extracted core |
-| p_ratio, n_ratio, array current over 100 sense currents, sukha_out in the driver | at most 1% | 0.77% (P) | ff_hot | met, extracted |
+| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.4 dB | ff_hot | met, extracted core |
+| iq_model, the model's own calibrated current, from its block decks alone | 0.85 to 1.15 mA | 0.986 mA (greatest 1.004) | ff_hot | met, model on the extracted core |
+| p_ratio, n_ratio, array current over 100 sense currents, sukha_out in the driver | at most 1% | 0.75% (P) | ff_hot | met, extracted |
 
 The drawn sukha_out is 22306 um2 with 4018 fF of extracted wiring. It has no DRC error in KLayout's and
-Magic's decks and matches its schematic in LVS (212 devices, 12 ports). All four planted faults were caught:
-sn_miller_small by the row sn_loop_pm (8.8 deg), cal_settle_short by logic_bench (1093 failed checks),
-latch_inputs_swapped by iq_model (1.477 to 1.747 mA, the model's code at 31 at every corner, where it
-chose 9, 13 and 7 without the fault), and sense_drain_on_out by LVS.
+Magic's decks and matches its schematic in LVS (212 devices, 12 ports). All five planted faults were caught:
+sn_miller_small by the row sn_loop_pm (8.8 deg), cal_settle_short by logic_bench (1115 failed checks),
+mode_reset_direct, which lets rst_n reset the mode logic at once, by logic_bench (205 failed checks),
+latch_inputs_swapped by iq_model (1.484 to 1.763 mA), and sense_drain_on_out by LVS.
 
 The model, its checks against the transistors and its THD record against level and frequency are in
 doc/model.rst, and the datasheet in doc/datasheet.rst.
 
 ## Benches
 
-Most benches are plain ngspice decks. sn_loop and model are Python commands that write and simulate their
+Most benches are plain ngspice decks. sn_loop, model and model_cal are Python commands that write and simulate their
 own decks on the netlists that signoff hands them. signoff runs them at the corners of the specification:
 tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 85 C,
 low), with the rows that the specification sets on mismatch and supply. rtl and flow run once, with no
@@ -113,9 +127,10 @@ since the logic's outputs can't rise above its own supply while it ramps (benche
 | noise | .noise at the nominal code, 20 Hz to 20 kHz, referred to the input | vn_uvrms |
 | icmp | sukha_bias and sukha_icmp, sense currents 0.5% above and then below the threshold | level_pct |
 | sn_loop | sukha_bias and sukha_icmp with sense units at 10 uA, the sn regulation loop opened at its amplifier's gate on a copy of the netlist, loop gain by Tian's double injection | pm_deg, ugf_mhz, dc_gain_db |
-| array (signoff/sukha_out.toml) | the extracted sukha_out in the core with every other block from its schematic, operating point with done high at the nominal code and zero input | p_ratio_pct, n_ratio_pct, p_ratio_err_pct, n_ratio_err_pct, p_array_ma, n_array_ma, sp_out_mv, sn_out_mv, out_mv |
+| array (signoff/sukha_out.toml) | the extracted sukha_out in the core with every other block from its schematic, operating point in operation (released, ramp at its top step, unmuted) at the nominal code and zero input | p_ratio_pct, n_ratio_pct, p_ratio_err_pct, n_ratio_err_pct, p_array_ma, n_array_ma, sp_out_mv, sn_out_mv, out_mv |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
 | model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, and the whole driver's calibration with the logic in the loop as the startup bench runs it; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
+| model_cal | the model's block decks alone and its own calibration from them, at the corners, for the row iq_model and its fault | threshold_ua, polarity, gain_p, gain_n, code_model, iq_model_ma |
 | flow | sukha_cal through the OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | slack_ns, violations |
 
 The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm. vcm is fed from the same
@@ -192,7 +207,7 @@ Python 3. The unit tests and the model run in a virtual environment under build/
 and SciPy from PyPI, which `make setup` installs. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Run the whole driver at the typical corner and print its figures:
+Run the whole driver at the typical corner (start-up, drive and the modes) and print its figures:
 
     make main
 
@@ -201,7 +216,7 @@ Build everything, run the unit tests and the whole sign-off, and print the pendi
     make test
 
 Draw the output core into build/layout, or run the shortest bench of each block at the crossings of the
-ranges (outside CI, logs in build/crossings):
+ranges and the modes at the skewed processes and with dvdd late (outside CI, logs in build/crossings):
 
     make layout
     make crossings
