@@ -231,6 +231,13 @@ The break closed late, and the wake's pop grew
   about a quarter of the feedback it has with the break closed. The tap conducts from the first step and
   the break from the second again.
 
+The logic stayed unknown with dvdd late
+  The first run of the modes bench with dvdd 5 us behind vdd released rst_n at 10 us, while dvdd was
+  still ramping and before the logic had seen a clock edge. Icarus then never applied the reset, done sat
+  at the bridges' unknown level and the driver ran at 2.07 mA. A codec releases rst_n only once both
+  supplies are up, so the bench now moves the release and every later event with dvdd's delay, and the
+  crossing gave a 3.63 mV power-up.
+
 Output core layout
 ------------------
 
