@@ -56,9 +56,9 @@ xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
 xfb in inn fb vdd 0 run holdb u1 u0 vcm sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+xout 0 vddo vsso gp gn out rp fp rn fn sp sn fpd fnd rpd rnd sukha_out
 xicmp vdd dvdd 0 vcm sp sn vbng clk cmp sukha_icmp
-xdac vdd 0 vbnd t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn sukha_dac
+xdac vdd 0 vbnd vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd fnd sukha_dac
 xlvl4 vdd dvdd 0 d4 t4 sukha_lvl
 xlvl3 vdd dvdd 0 d3 t3 sukha_lvl
 xlvl2 vdd dvdd 0 d2 t2 sukha_lvl

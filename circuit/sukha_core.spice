@@ -4,9 +4,9 @@
 xbias vdd vss iref vbn vbng vbnc vbp vbpc sukha_bias
 xfb in inn out vdd vss run holdb u1 u0 vcm sukha_fb
 xota vdd vss vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-xout vss vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+xout vss vddo vsso gp gn out rp fp rn fn sp sn fpd fnd rpd rnd sukha_out
 xicmp vdd dvdd vss vcm sp sn vbng clk cmp sukha_icmp
-xdac vdd vss vbnd t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn sukha_dac
+xdac vdd vss vbnd vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd fnd sukha_dac
 
 * trim bits up to vdd
 xlvl4 vdd dvdd vss d4 t4 sukha_lvl

@@ -1,5 +1,5 @@
-* Replica trim DAC and the fixed currents of the floating copies
-.subckt sukha_dac vdd vss vbn t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn
+* Replica trim DAC, the fixed currents of the replica copies, and the loops that set their drains
+.subckt sukha_dac vdd vss vbn vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd fnd
 
 * routes to the replica stacks
 * wire
@@ -10,6 +10,14 @@ cfp fp vss 30f
 crn rn vss 30f
 * wire
 cfn fn vss 30f
+* wire
+crpd rpd vss 30f
+* wire
+crnd rnd vss 30f
+* wire
+cfpd fpd vss 30f
+* wire
+cfnd fnd vss 30f
 
 * Gate capacitors of the floating pair's lines
 * At wake fp and fn start from the rails. Where they cross the pair's threshold fast, the pair dumps
@@ -19,37 +27,51 @@ cfn fn vss 30f
 xfp_cap vdd fp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=50 as=50 pd=101 ps=101
 xfn_cap vss fn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=50 as=50 pd=101 ps=101
 
-* fixed source into fn
+* pmos reference for the sources
 * 7 uA, the vbn diode's density
 xfixed_ref fixed_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=4 ad=3.5 as=3.5 pd=15 ps=15
 * wide and long, weak inversion for a low vsd,sat and little dibl
 xfixed_diode_p fixed_p fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
-* Four legs of a quarter each, leg k on with u_k, so the ramp raises the replica current in steps.
-* The switches sit on the drain side, where their edges stay off fixed_p and vbn.
-xfixed_source0 source_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfixed_source1 source_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfixed_source2 source_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfixed_source3 source_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-* pmos switches, minimum size, about 2 V of overdrive with fn near vdd - 0.7 V
-xsource_leg_switch0 source_leg0 ub0 fn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsource_leg_switch1 source_leg1 ub1 fn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsource_leg_switch2 source_leg2 ub2 fn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsource_leg_switch3 source_leg3 ub3 fn vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* fixed sink from fp
-* half-size copy of the wide pmos diode feeds a half-size nmos diode
-xfixed_copy fixed_n fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
-xfixed_diode_n fixed_n fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
-* four legs of a quarter, wide and long for a vds,sat under 0.15 V
-xfixed_sink0 sink_leg0 fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfixed_sink1 sink_leg1 fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfixed_sink2 sink_leg2 fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfixed_sink3 sink_leg3 fixed_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-* nmos switches, minimum size, about 2 V of overdrive with fp near 0.4 V
-xsink_leg_switch0 fp u0 sink_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsink_leg_switch1 fp u1 sink_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsink_leg_switch2 fp u2 sink_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsink_leg_switch3 fp u3 sink_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* Fixed currents of the four copies, each in four legs of a quarter, leg k on with u_k, so the ramp
+* raises the replica currents in steps. Switches sit on the drain side, away from vbn and fixed_p.
+* The sinks mirror vbn straight: their drains sit at rn or vcm, near the diode's own vds.
+* output copy sink from rpd, 7 uA
+xbase_sink0 base_sink_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbase_sink_switch0 rpd u0 base_sink_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xbase_sink1 base_sink_leg1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbase_sink_switch1 rpd u1 base_sink_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xbase_sink2 base_sink_leg2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbase_sink_switch2 rpd u2 base_sink_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xbase_sink3 base_sink_leg3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbase_sink_switch3 rpd u3 base_sink_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* floating copy sink from fpd, 7 uA
+xfixed_sink0 sink_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xfixed_sink_switch0 fpd u0 sink_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfixed_sink1 sink_leg1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xfixed_sink_switch1 fpd u1 sink_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfixed_sink2 sink_leg2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xfixed_sink_switch2 fpd u2 sink_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfixed_sink3 sink_leg3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xfixed_sink_switch3 fpd u3 sink_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* output copy source into rnd, 7 uA
+xbase_source0 base_source_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xbase_source_switch0 base_source_leg0 ub0 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xbase_source1 base_source_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xbase_source_switch1 base_source_leg1 ub1 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xbase_source2 base_source_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xbase_source_switch2 base_source_leg2 ub2 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xbase_source3 base_source_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xbase_source_switch3 base_source_leg3 ub3 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* floating copy source into fnd, 7 uA
+xfixed_source0 source_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_source_switch0 source_leg0 ub0 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfixed_source1 source_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_source_switch1 source_leg1 ub1 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfixed_source2 source_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_source_switch2 source_leg2 ub2 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfixed_source3 source_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfixed_source_switch3 source_leg3 ub3 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * ramp inverters for the pmos switches
 * minimum size
@@ -61,6 +83,51 @@ xramp_n2 ub2 u2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=
 xramp_p2 ub2 u2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xramp_n3 ub3 u3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xramp_p3 ub3 u3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
+* Drain loops. Each copy's drain is held where the device it copies has its drain, so a copy sees the
+* same vds over supply and temperature: an output copy's at vcm, as out sits there; a floating copy's at
+* the other stack's gate node, as the pair's drain sits at the other array's gate. Each loop is a
+* five-transistor amplifier driving the copy's gate, with a Miller capacitor across the copy.
+
+* rp: holds rpd at vcm and feeds Mfpr's 7 uA, so the tail is 16 uA
+xrp_tail rp_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
+* strong inversion, low gm, so the right-half-plane zero of Mpr stays above the crossover
+xrp_plus rp_mirror rpd rp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+xrp_minus rp vcm rp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+xrp_diode rp_mirror rp_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+xrp_out rp rp_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+* 1.25 pF
+xrp_miller rp rpd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* rn: holds rnd at vcm and takes Mfnr's 7 uA
+xrn_tail rn_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
+* as xrp_plus
+xrn_plus rn_mirror rnd rn_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+xrn_minus rn vcm rn_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+xrn_diode rn_mirror rn_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+xrn_out rn rn_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+* 1.25 pF
+xrn_miller rn rnd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* fp: holds fpd at rn; pmos pair, since rn sits near 1 V
+* 1.75 uA
+xfp_tail fp_tail fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfp_plus fp_mirror fpd fp_tail fp_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xfp_minus fp rn fp_tail fp_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xfp_diode fp_mirror fp_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+xfp_out fp fp_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+* 1.25 pF
+xfp_miller fp fpd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* fn: holds fnd at rp
+* 2 uA
+xfn_tail fn_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xfn_plus fn_mirror fnd fn_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xfn_minus fn rp fn_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xfn_diode fn_mirror fn_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+xfn_out fn fn_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+* 1.25 pF
+xfn_miller fn fnd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * trim bias
 * Every trim device is the same 2/8 unit. Binary widths of one device missed
@@ -104,7 +171,7 @@ xtrim_diode_n7 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 a
 xtrim_diode_n8 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xtrim_diode_n9 trim_n trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 
-* trim sink from rp, 0.3 uA a unit
+* trim sink from rpd, 0.3 uA a unit
 * bit 0, 1 unit
 xsink0_0 sink0 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 * bit 1, 2 units
@@ -142,13 +209,13 @@ xsink4_13 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd
 xsink4_14 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xsink4_15 sink4 trim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 * switches, minimum size
-xsink_switch0 rp t0 sink0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsink_switch1 rp t1 sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsink_switch2 rp t2 sink2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsink_switch3 rp t3 sink3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsink_switch4 rp t4 sink4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch0 rpd t0 sink0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch1 rpd t1 sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch2 rpd t2 sink2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch3 rpd t3 sink3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsink_switch4 rpd t4 sink4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* trim source into rn, 0.3 uA a unit
+* trim source into rnd, 0.3 uA a unit
 * bit 0, 1 unit
 xsource0_0 source0 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 * bit 1, 2 units
@@ -185,10 +252,10 @@ xsource4_12 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=
 xsource4_13 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xsource4_14 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xsource4_15 source4 trim_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-* nmos switches, minimum size, since rn sits near 0.9 V and t is at vdd level
-xsource_switch0 source0 t0 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsource_switch1 source1 t1 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsource_switch2 source2 t2 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsource_switch3 source3 t3 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsource_switch4 source4 t4 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* nmos switches, minimum size, since rnd sits at vcm and t is at vdd level
+xsource_switch0 source0 t0 rnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_switch1 source1 t1 rnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_switch2 source2 t2 rnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_switch3 source3 t3 rnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsource_switch4 source4 t4 rnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends sukha_dac

@@ -208,9 +208,10 @@ proc wire_unit {kind column row} {
             return
         }
         replica {
-            # diode from drain to upper gate contact
-            set local_top [lindex [dict get $array $kind bands local] 1]
-            area metal1 [expr {$drain - 0.16}] [expr {$y + $local_top - 0.1}] [expr {$x + 0.1}] [expr {$y + $stub + 0.115}]
+            # gate down from the upper contact to a via1 in the local band, clear of the gate bus
+            lassign [dict get $array $kind bands local] local_low local_top
+            area metal1 [expr {$x - 0.15}] [expr {$y + $local_low + 0.3}] [expr {$x + 0.35}] [expr {$y + $stub + 0.115}]
+            area via1 [expr {$x - 0.03}] [expr {$y + $local_low + 0.4}] [expr {$x + 0.23}] [expr {$y + $local_top - 0.1}]
         }
         default {
             # row 1 to the gate bus above it, rows 2 and 3 to the one below
@@ -316,8 +317,26 @@ lassign [track_range rp] rp_low rp_high
 lassign [track_range rn] rn_low rn_high
 set sp_x [drain_strap p $sense_column up [expr {$p_top + 2.0}]]
 set sn_x [drain_strap n $sense_column down [expr {$n_bottom - 2.0}]]
-set rp_x [drain_strap p $replica_column down [expr {$rp_low + 0.2}]]
-set rn_x [drain_strap n $replica_column up [expr {$rn_high - 0.2}]]
+set rpd_x [drain_strap p $replica_column down [expr {$p_bottom - 2.0}]]
+set rnd_x [drain_strap n $replica_column up [expr {$n_top + 2.0}]]
+
+# The replica unit's gate leaves on its own metal3 strap, right of its drain
+# strap: rp down to the floating pair's rp track, rn up to the rn track.
+proc gate_strap {kind column direction end_y} {
+    set x [column_x $column]
+    lassign [band_range $kind 2 local] low high
+    area metal2 [expr {$x - 0.1}] $low [expr {$x + 1.05}] $high
+    set strap [expr {$x + 0.75}]
+    via_stack via2 [expr {$strap - 0.24}] $low [expr {$strap + 0.24}] $high
+    if {$direction eq "up"} {
+        area metal3 [expr {$strap - 0.3}] [expr {$low + 0.025}] [expr {$strap + 0.3}] $end_y
+    } else {
+        area metal3 [expr {$strap - 0.3}] $end_y [expr {$strap + 0.3}] [expr {$high - 0.025}]
+    }
+    return [list [expr {$strap - 0.3}] [expr {$strap + 0.3}]]
+}
+set rp_x [gate_strap p $replica_column down [expr {$rp_low + 0.2}]]
+set rn_x [gate_strap n $replica_column up [expr {$rn_high - 0.2}]]
 
 # Supply and output straps
 
@@ -339,7 +358,7 @@ set strap_width 2.4
 set strap_pitch 7.2
 
 # out and supply straps alternate, mirrored about the sense and replica straps
-set strap_centre [expr {([lindex $sp_x 0] + [lindex $rp_x 1]) / 2.0}]
+set strap_centre [expr {([lindex $sp_x 0] + [lindex $rpd_x 1]) / 2.0}]
 set straps {}
 for {set index 0} {$index < 6} {incr index} {
     set left [expr {1.0 + $index * $strap_pitch}]
@@ -396,8 +415,9 @@ proc float_device {kind x role} {
 
     gate_via $x [expr {$float_y + $stub}] 0.98
     if {$role eq "replica"} {
-        # diode from drain to upper gate contact
-        area metal1 [expr {$x - 1.26}] [expr {$float_y + 9.9}] [expr {$x + 0.1}] [expr {$float_y + $stub + 0.115}]
+        # drain to a pad of its own between the gp and gn tracks
+        area metal2 [expr {$drain - 0.35}] [expr {$float_y - 1.2}] [expr {$drain + 0.35}] [expr {$float_y + 1.2}]
+        stripe_via $drain [expr {$float_y - 1.1}] [expr {$float_y + 1.1}]
         lassign [track_range $replica_source] low high
         stripe_via $source $low $high
         set ring_net $replica_source
@@ -472,6 +492,12 @@ tag rp metal2 [lindex $p_group 0] $rp_low [expr {[lindex $p_group 0] + 1.0}] $rp
 tag rn metal2 [expr {[lindex $n_group 1] - 1.0}] $rn_low [lindex $n_group 1] $rn_high
 tag fp metal2 [expr {[lindex $p_group 0] + 0.8}] [lindex $fp_track 0] [expr {[lindex $p_group 0] + 1.8}] [lindex $fp_track 1]
 tag fn metal2 [expr {[lindex $n_group 1] - 1.8}] [lindex $fn_track 0] [expr {[lindex $n_group 1] - 0.8}] [lindex $fn_track 1]
+tag rpd metal3 [lindex $rpd_x 0] [expr {$p_bottom - 2.0}] [lindex $rpd_x 1] [expr {$p_bottom - 1.0}]
+tag rnd metal3 [lindex $rnd_x 0] [expr {$n_top + 1.0}] [lindex $rnd_x 1] [expr {$n_top + 2.0}]
+set fpd_x [expr {[lindex $pfloat_x 2] - 1.145}]
+set fnd_x [expr {[lindex $nfloat_x 2] - 1.145}]
+tag fpd metal2 [expr {$fpd_x - 0.35}] [expr {$float_y - 1.2}] [expr {$fpd_x + 0.35}] [expr {$float_y + 1.2}]
+tag fnd metal2 [expr {$fnd_x - 0.35}] [expr {$float_y - 1.2}] [expr {$fnd_x + 0.35}] [expr {$float_y + 1.2}]
 tag sp metal3 [lindex $sp_x 0] [expr {$p_top + 1.0}] [lindex $sp_x 1] [expr {$p_top + 2.0}]
 tag sn metal3 [lindex $sn_x 0] [expr {$n_bottom - 2.0}] [lindex $sn_x 1] [expr {$n_bottom - 1.0}]
 

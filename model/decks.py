@@ -67,9 +67,9 @@ xlvl0 vdd dvdd 0 d0 t0 sukha_lvl
 """
 
 # Output core with the comparator and DAC that load it, and ammeters in the array supply pins
-STAGE = """xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+STAGE = """xout 0 vddo vsso gp gn out rp fp rn fn sp sn fpd fnd rpd rnd sukha_out
 xicmp vdd dvdd 0 vcm sp sn vbng clk cmp sukha_icmp
-xdac vdd 0 vbnd t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn sukha_dac
+xdac vdd 0 vbnd vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd fnd sukha_dac
 ccmp cmp 0 10f
 vpo vdd vddo 0
 vno vsso 0 0
