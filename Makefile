@@ -67,7 +67,7 @@ test: rtl unit signoff
 # Shortest bench of each block at the crossings of the ranges, and the modes at the skewed processes and
 # with dvdd late, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := icmp sn_loop loop noise startup model
+CROSSING_BENCHES := icmp sn_loop loop remute noise startup model
 
 crossings: rtl layout
 	@mkdir -p build/crossings

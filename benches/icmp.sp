@@ -1,4 +1,4 @@
-* sukha_icmp: latch decisions 0.5% above and below the threshold
+* sukha_icmp: latch threshold found by search, then decisions 0.5% above and below it
 
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -19,11 +19,12 @@ clive live 0 10f
 vmid mid 0 {vdd/2}
 rcm mid vcm 1k
 
-* Sense currents at 1.005 x 10.15 uA until the rising edge at 2.5 us, then 0.995 x 10.15 uA.
-* The edges at 2.0 us and 3.0 us latch the two phases.
-isp vdd sp pwl(0 10.20075u 2.5u 10.20075u 2.52u 10.09925u)
+* Both sense currents at above until the rising edge at 2.5 us, then at below. The search sets both
+* to its trial. The falling edges at 2.0 us and 3.0 us latch the two phases.
+.param above=10.15u below=10.15u
+isp vdd sp pwl(0 {above} 2.5u {above} 2.52u {below})
 rsp vdd sp 1000meg
-isn sn 0 pwl(0 10.20075u 2.5u 10.20075u 2.52u 10.09925u)
+isn sn 0 pwl(0 {above} 2.5u {above} 2.52u {below})
 rsn sn 0 1000meg
 
 * 1 MHz clock, rising at 0.5 us and every microsecond after
@@ -36,14 +37,70 @@ ccmp cmp 0 10f
 
 .control
 set num_threads=1
-tran 1n 3.6u
-meas tran cmp_high find v(cmp) at=2.5u
-meas tran cmp_low find v(cmp) at=3.5u
+
+* Threshold search over 9 to 11.5 uA a side, both currents equal. Each trial is clocked as in the
+* search and read half a clock after its second falling edge, as the level is read below.
+set low = 9e-6
+set high = 11.5e-6
+alterparam above = $low
+alterparam below = $low
+reset
+tran 1n 2.5u
+meas tran decision find v(cmp) at=2.5u
 meas tran supply find v(dvdd) at=2.5u
-let cmp_high_pct = 100 * cmp_high / supply
-let cmp_low_pct = 100 * abs(cmp_low) / supply
-* worst of the two levels, as a share of the full swing
-let level_pct = min(cmp_high_pct, 100 - cmp_low_pct)
-print cmp_high_pct cmp_low_pct level_pct
+let decided = decision gt supply / 2
+set low_decides = "$&decided"
+alterparam above = $high
+alterparam below = $high
+reset
+tran 1n 2.5u
+meas tran decision find v(cmp) at=2.5u
+meas tran supply find v(dvdd) at=2.5u
+let decided = decision gt supply / 2
+set high_decides = "$&decided"
+
+* Bisection to below 1 nA, which needs the ends to decide low and high as designed. Otherwise the
+* figures are not printed, so the row fails.
+if $low_decides eq 0 and $high_decides eq 1
+  repeat 12
+    let middle = ($low + $high) / 2
+    set trial = "$&middle"
+    alterparam above = $trial
+    alterparam below = $trial
+    reset
+    tran 1n 2.5u
+    meas tran decision find v(cmp) at=2.5u
+    meas tran supply find v(dvdd) at=2.5u
+    if decision gt supply / 2
+      set high = $trial
+    else
+      set low = $trial
+    end
+  end
+
+  * 0.5% above and then below the measured threshold
+  * every analysis opens a plot of its own, so the threshold is kept in a variable
+  let crossing = ($low + $high) / 2
+  set crossing = "$&crossing"
+  let step_above = 1.005 * crossing
+  let step_below = 0.995 * crossing
+  set step_above = "$&step_above"
+  set step_below = "$&step_below"
+  alterparam above = $step_above
+  alterparam below = $step_below
+  reset
+  tran 1n 3.6u
+  meas tran cmp_high find v(cmp) at=2.5u
+  meas tran cmp_low find v(cmp) at=3.5u
+  meas tran supply find v(dvdd) at=2.5u
+  let cmp_high_pct = 100 * cmp_high / supply
+  let cmp_low_pct = 100 * abs(cmp_low) / supply
+  * worst of the two levels, as a share of the full swing
+  let level_pct = min(cmp_high_pct, 100 - cmp_low_pct)
+  let threshold_ua = 2 * $crossing * 1e6
+  print threshold_ua cmp_high_pct cmp_low_pct level_pct
+else
+  echo "icmp: the latch decides $low_decides at 9 uA and $high_decides at 11.5 uA a side, so no threshold lies between"
+end
 .endc
 .end

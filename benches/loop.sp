@@ -150,9 +150,6 @@ let iq_trim_supply_ma = $iq_trim_1
 let code_trim_supply = $code_trim_1
 let supply_shift_pct = 100 * abs(iq_trim_supply_ma / iq_trim_ma - 1)
 let vos_mv = (v(out) - v(vmid)) * 1e3
-* the mute's hold capacitor must follow inn while it is open, or a later mute kicks the output
-let hold_mv = abs(v(xfb.hold) - v(inn)) * 1e3
-print hold_mv
 print iq_code0_ma iq_code10_ma iq_code31_ma
 print iq_trim_ma code_trim iq_trim_supply_ma code_trim_supply supply_shift_pct vos_mv
 

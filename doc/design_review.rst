@@ -252,7 +252,7 @@ circuit, a pin or a mode.
      - rows model_iq and model_iq_corners, at most 0.011% over the 15 samples, with the model's code equal
        to the driver's at every corner and sample; row iq_model; unit tests
        test_a_wrong_ratio_or_threshold_moves_the_calibrated_current,
-       test_a_wrong_gain_moves_the_code_and_the_search_absorbs_it and
+       test_a_wrong_gain_hides_in_the_current_and_shows_in_the_code and
        test_equal_draws_pass_and_one_moved_draw_fails; the design note on the model's mismatch draws
    * - M5
      - The model's comparator was the preamplifier's DC crossing, ahead of the latch. The planted fault

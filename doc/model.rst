@@ -46,6 +46,14 @@ its calibrated current and final code. The row model_iq holds the difference bet
 5% at each corner and at five mismatch samples at each. The row iq_model holds the model's own current to
 the specification's 0.85 to 1.15 mA at each corner.
 
+The row model_code holds the model's code within one code of the driver's, at the same corners and
+samples, and the bench prints the distance as ``code_distance``. The current alone can't show a wrong
+translinear gain. The search reads each array through its sense unit, so a gain 10% high moves the code
+from 10 to 7 and the calibrated current by under 3%, well inside the 5% of model_iq. The code is what the
+model is for, since the spread of codes over the samples is the margin left in the trim range. One code of
+slack is allowed because a part whose current at a code lies next to its threshold can be decided either
+way, as at tt, sample 1 below.
+
 Every deck draws its own mismatch in ngspice, and a device's draw follows the number of draws made before
 it in the deck. A deck of the comparator alone would thus give the comparator other devices than the
 driver has. Each block deck of the model holds the whole core instead, its leaves in the core's own order
@@ -162,13 +170,13 @@ deciding on the transient with its clock and logic running, and the model's stro
 either side, but the case was not examined further. Before the modes went in, on the
 tree of commit 49a2b8a, the same row read at most 0.011% with the codes equal at every sample.
 
-The model and the driver agree this closely because at a given code both rest on the same devices with
-the same draws, and the decks differ only in what they leave out: the search's clock and logic, the
-supply ramp and the transient itself. What the row checks is that the model's comparator, DAC and stage
-relations pick the driver's code. A wrong sense ratio or threshold moves the model's current by its own
-size, and a wrong translinear gain moves its code, as the unit tests show. The planted fault
-latch_inputs_swapped turns the latch's decisions round, so the model's comparator takes the opposite
-polarity and its search runs to code 31, as the driver's does. The row iq_model holds the model's own
+The model and the driver agree this closely because at a given code both rest on the same devices with the
+same draws, and the decks differ only in what they leave out: the search's clock and logic, the supply ramp
+and the transient itself. What the row checks is that the model's comparator, DAC and stage relations pick the
+driver's code. A wrong sense ratio or threshold moves the model's current by its own size, and a wrong
+translinear gain moves its code by three or four, which model_code refuses, as the unit tests show. The
+planted fault latch_inputs_swapped turns the latch's decisions round, so the model's comparator takes the
+opposite polarity and its search runs to code 31, as the driver's does. The row iq_model holds the model's own
 current to 0.85 to 1.15 mA. It is taken from a second command bench, model_cal, which runs the block decks
 alone (``python -m model.bench --blocks``) at the corners, so that the fault's run costs three short runs.
 Under the fault it failed with 1.484 to 1.763 mA in the fault run of the same sign-off.

@@ -323,6 +323,7 @@ def main(argv):
             "ratio_n": side_n.ratio(copy_n),
             "code_model": code_model,
             "code_core": code_core,
+            "code_distance": quiescent.code_distance(code_model, code_core),
             "iq_model_ma": iq_model * 1e3,
             "iq_core_ma": iq_core * 1e3,
             "iq_error_pct": quiescent.error_pct(iq_model, iq_core),

@@ -154,6 +154,14 @@ def calibrate(side_p, side_n, comparator):
     return code, quiescent_current(side_p, side_n, code)
 
 
+def code_distance(model, transistors):
+    """Steps of the trim code between the model's search and the transistors'."""
+    for code in (model, transistors):
+        if code not in CODES:
+            raise ValueError(f"code {code} is outside 0 to {CODES[-1]}")
+    return abs(model - transistors)
+
+
 def error_pct(model, transistors):
     """Size of the model's error against the transistors, in percent."""
     if transistors <= 0:

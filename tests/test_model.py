@@ -143,14 +143,26 @@ def test_a_wrong_ratio_or_threshold_moves_the_calibrated_current(ratio, referenc
     assert quiescent.error_pct(current, KNOWN_IQ) > 5
 
 
-@pytest.mark.parametrize("gain, code", [(110.0, 7), (90.0, 14)])
-def test_a_wrong_gain_moves_the_code_and_the_search_absorbs_it(gain, code):
-    # a gain error reaches the sense units too, so the search takes it back within a step
+@pytest.mark.parametrize("gain, code", [(110.0, 7), (90.0, 14), (100.0, KNOWN_CODE)])
+def test_a_wrong_gain_hides_in_the_current_and_shows_in_the_code(gain, code):
+    # A gain error reaches the sense units too, so the search takes it back in the current within a
+    # step. The 5% current row passes it, and only the code row, at most one code, can refuse it.
     found, current = quiescent.calibrate(side(gain=gain), side(gain=gain),
                                          quiescent.Comparator(REFERENCE, 1.0))
     assert found == code
-    assert found != KNOWN_CODE
     assert quiescent.error_pct(current, KNOWN_IQ) < 3
+    assert (quiescent.code_distance(found, KNOWN_CODE) > 1) == (gain != 100.0)
+
+
+@pytest.mark.parametrize("model, transistors", [(7, 10), (10, 7), (10, 10)])
+def test_code_distance_is_a_size_in_both_orders(model, transistors):
+    assert quiescent.code_distance(model, transistors) == abs(model - transistors)
+
+
+@pytest.mark.parametrize("model, transistors", [(-1, 10), (10, 32)])
+def test_code_distance_refuses_a_code_outside_the_range(model, transistors):
+    with pytest.raises(ValueError, match="outside"):
+        quiescent.code_distance(model, transistors)
 
 
 def test_running_gain_sets_the_current_but_not_the_code():

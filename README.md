@@ -123,13 +123,14 @@ since the logic's outputs can't rise above its own supply while it ramps (benche
 | drive | calibration, then a 10 kHz sine of 1.6 Vpp at the output into 32 ohm \|\| 100 pF | err_pct |
 | modes | into 32 ohm \|\| 100 pF: power-up with en high and calibration, one period of a 20 kHz tone at 0.8 V peak, sleep (en falls at 95 us), standby with half a period of 10 kHz at 0.8 V peak at the input, wake (en rises at 180 us), reset in operation (rst_n falls at 205 us) | pop_power_mv, pop_sleep_mv, pop_wake_mv, pop_reset_mv, standby_ua, feedthrough_mv, wake_cycles |
 | standby | into 10 kohm \|\| 100 pF: power-up with en low, reset released, standby with half a period of 10 kHz at 0.8 V peak at the input | pop_mv, standby_ua, feedthrough_mv |
-| loop | untrimmed current at codes 0, 10 and 31, trim searches with the transistor comparator with and without 1 ohm in each array supply path, then the loop gain into 32 ohm \|\| 100 pF and 10 kohm \|\| 100 pF, calibrated and muted, and into the line load with vcm undecoupled | iq_code0_ma, iq_code10_ma, iq_code31_ma, iq_trim_ma, supply_shift_pct, hold_mv, pm_deg, pm_line_deg, gain_3k_db, pm_mute_deg, pm_mute_line_deg, pm_vcm_bare_deg |
+| loop | untrimmed current at codes 0, 10 and 31, trim searches with the transistor comparator with and without 1 ohm in each array supply path, then the loop gain into 32 ohm \|\| 100 pF and 10 kohm \|\| 100 pF, calibrated and muted, and into the line load with vcm undecoupled | iq_code0_ma, iq_code10_ma, iq_code31_ma, iq_trim_ma, supply_shift_pct, pm_deg, pm_line_deg, gain_3k_db, pm_mute_deg, pm_mute_line_deg, pm_vcm_bare_deg |
 | noise | .noise at the nominal code, 20 Hz to 20 kHz, referred to the input | vn_uvrms |
-| icmp | sukha_bias and sukha_icmp, sense currents 0.5% above and then below the threshold | level_pct |
+| icmp | sukha_bias and sukha_icmp, a bisection of the latch's threshold with both sense currents equal and the latch clocked as in the search, then the currents 0.5% above and then below that threshold | threshold_ua, level_pct |
+| remute | the core with the logic's outputs driven from sources, a trim search with the transistor comparator, then operation at that code from its operating point and a re-mute at 2.5 us, as a sleep or a reset in operation begins, into 32 ohm \|\| 100 pF | code_trim, hold_start_uv, hold_mv, out_step_mv |
 | sn_loop | sukha_bias and sukha_icmp with sense units at 10 uA, the sn regulation loop opened at its amplifier's gate on a copy of the netlist, loop gain by Tian's double injection | pm_deg, ugf_mhz, dc_gain_db |
 | array (signoff/sukha_out.toml) | the extracted sukha_out in the core with every other block from its schematic, operating point in operation (released, ramp at its top step, unmuted) at the nominal code and zero input | p_ratio_pct, n_ratio_pct, p_ratio_err_pct, n_ratio_err_pct, p_array_ma, n_array_ma, sp_out_mv, sn_out_mv, out_mv |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
-| model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, and the whole driver's calibration with the logic in the loop as the startup bench runs it; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
+| model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, and the whole driver's calibration with the logic in the loop as the startup bench runs it; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, code_distance, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
 | model_cal | the model's block decks alone and its own calibration from them, at the corners, for the row iq_model and its fault | threshold_ua, polarity, gain_p, gain_n, code_model, iq_model_ma |
 | flow | sukha_cal through the OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | slack_ns, violations |
 
@@ -148,7 +149,12 @@ vdd, vddo and dvdd supply currents, iref's 10 uA included, over 10 us of standby
 The logic's own supply current is not in it, since Icarus models no current. The feedthrough is the
 largest abs(out - vmid) while the tone plays in standby. wake_cycles counts 1 us cycles from en rising to
 the point where the NMOS gates of both mute switches have fallen below vdd/2, below which a switch whose
-channel sits at mid-supply no longer conducts.
+channel sits at mid-supply no longer conducts. In the remute bench, hold_mv is the largest abs(hold - inn)
+over the 8 us from the re-mute, while the mute's hold switch closes again, and out_step_mv the largest move
+of out from its value at the re-mute. In operation the mute's keeper holds the hold capacitor to inn's side
+of the mute through 20 kohm, so the leakage that the capacitor sees moves it by a fixed amount within
+microseconds and no further. The bench starts operation from its operating point at the corner's
+temperature, which is the hold after an operation of any length, and prints that distance as hold_start_uv.
 
 ## Pins
 
