@@ -20,7 +20,7 @@ rrefpar vdd iref 100meg
 rload out vmid 32
 cload out vmid 100p
 
-* ammeters in the array supply pins
+* array supply pins on the rails
 vpo vdd vddo 0
 vno vsso 0 0
 
@@ -67,21 +67,16 @@ clive live 0 10f
 .control
 op
 
-* sense units and replica stacks, which share the array supply pins
-let p_sense = @m.xdut.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
-let n_sense = @m.xdut.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]
-let replica_p = @m.xdut.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
-let replica_n = @m.xdut.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
-
 * array currents and their ratios
-let p_array = i(vpo) - p_sense - replica_p
-let n_array = i(vno) - n_sense - replica_n
-let p_ratio_pct = (p_array / (100 * p_sense) - 1) * 100
-let n_ratio_pct = (n_array / (100 * n_sense) - 1) * 100
+.include array_current.inc
+let p_sense = i(v.xdut.vam_sp)
+let n_sense = i(v.xdut.vam_sn)
+let p_ratio_pct = (array_p / (100 * p_sense) - 1) * 100
+let n_ratio_pct = (array_n / (100 * n_sense) - 1) * 100
 let p_ratio_err_pct = abs(p_ratio_pct)
 let n_ratio_err_pct = abs(n_ratio_pct)
-let p_array_ma = p_array * 1e3
-let n_array_ma = n_array * 1e3
+let p_array_ma = array_p * 1e3
+let n_array_ma = array_n * 1e3
 
 * sense drains against out
 let sp_out_mv = (v(xdut.sp) - v(out)) * 1e3

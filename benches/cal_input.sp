@@ -15,20 +15,13 @@ vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd})
 
 .include harness.inc
 
-.save v(out) v(vmid) v(vdd) v(dvdd) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vpo) i(vno) i(vvdd)
+.save v(out) v(vmid) v(vdd) v(dvdd) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd)
 .save v(xdut.xdac.sink_leg0) v(xdut.xdac.source_leg0)
 .save @m.xdut.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 .save @m.xdut.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-* sense units and replica stacks, which share the array supply pins
-.save @m.xdut.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xfixed_sink1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xfixed_sink2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xfixed_sink3.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdac.xfixed_source1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdac.xfixed_source2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdac.xfixed_source3.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
+* ammeters at sukha_out's pins
+.save i(v.xdut.vam_vddo) i(v.xdut.vam_vsso) i(v.xdut.vam_sp) i(v.xdut.vam_sn)
+.save i(v.xdut.vam_rp) i(v.xdut.vam_fp) i(v.xdut.vam_rn) i(v.xdut.vam_fn)
 .tran 10n 55u
 
 .control
@@ -36,12 +29,8 @@ set wr_singlescale
 set wr_vecnames
 run
 
-* Mean of the two 100-unit array currents. The sense units and the replica stacks sit on the
-* same supply pins, so their currents, taken from the comparator's and the DAC's devices, come off.
-let sense = @m.xdut.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]
-let replica_p = @m.xdut.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_sink3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
-let replica_n = @m.xdut.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xfixed_source3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]
-let iq = (i(vpo) + i(vno) - sense - replica_p - replica_n) / 2
+* mean of the two 100-unit array currents
+.include array_current.inc
 
 * idle window after calibration
 let done = v(done)

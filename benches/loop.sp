@@ -56,7 +56,7 @@ xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
 xfb in inn fb vdd 0 run holdb u1 u0 vcm sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-xout 0 vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+xout 0 vddo_pin vsso_pin gp gn out rp_pin fp_pin rn_pin fn_pin sp_pin sn_pin sukha_out
 xicmp vdd dvdd 0 vcm sp sn vbng clk cmp sukha_icmp
 xdac vdd 0 vbnd t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn sukha_dac
 xlvl4 vdd dvdd 0 d4 t4 sukha_lvl
@@ -70,11 +70,20 @@ xlvlramp3 vdd dvdd 0 ramp3 u3 sukha_lvl
 xlvlramp2 vdd dvdd 0 ramp2 u2 sukha_lvl
 xlvlramp1 vdd dvdd 0 ramp1 u1 sukha_lvl
 xlvlramp0 vdd dvdd 0 ramp0 u0 sukha_lvl
+* ammeters at sukha_out's pins, as the core has them
+vam_vddo vddo vddo_pin 0
+vam_vsso vsso_pin vsso 0
+vam_sp sp_pin sp 0
+vam_sn sn sn_pin 0
+vam_rp rp_pin rp 0
+vam_fp fp_pin fp 0
+vam_rn rn rn_pin 0
+vam_fn fn fn_pin 0
 * logic inputs
 ccmp cmp 0 10f
 clive live 0 10f
 
-* ammeters in the output-stage supply pins, and the board's array supply path
+* the board's array supply path
 .param rsupply=1m
 vpo vdd pdrop 0
 rpo pdrop vddo {rsupply}
@@ -83,11 +92,10 @@ rno vsso ndrop {rsupply}
 
 .control
 
-* Currents of the sense units and the replica stacks, which also flow in vddo and vsso.
-* The quiescent current is the mean of the two 100-unit array currents, so they are taken off.
-set sense = "@m.xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]"
-set replica_p = "@m.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xfixed_sink1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xfixed_sink2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xfixed_sink3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsink_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]"
-set replica_n = "@m.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xfixed_source1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xfixed_source2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xfixed_source3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdac.xsource_switch0.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdac.xsource_switch4.msky130_fd_pr__nfet_g5v0d10v5[id]"
+* Array currents at sukha_out's pins. The sense units and the replica stacks share the array supply
+* pins, so their currents come off. A new replica port adds one term to its side.
+set array_p = "i(vam_vddo) - i(vam_sp) - i(vam_rp) - i(vam_fp)"
+set array_n = "i(vam_vsso) - i(vam_sn) - i(vam_rn) - i(vam_fn)"
 
 * untrimmed current at codes 0, 10 and 31
 foreach code 0 10 31
@@ -105,7 +113,7 @@ foreach code 0 10 31
   end
   reset
   op
-  let iq_code{$code}_ma = (i(vpo) + i(vno) - ($sense) - ($replica_p) - ($replica_n)) / 2 * 1e3
+  let iq_code{$code}_ma = (($array_p) + ($array_n)) / 2 * 1e3
   let value = iq_code{$code}_ma
   set iq_code_$code = "$&value"
 end
@@ -136,7 +144,7 @@ foreach path 1 1m
   alterparam calibrated=1
   reset
   op
-  let iq_trim_ma = (i(vpo) + i(vno) - ($sense) - ($replica_p) - ($replica_n)) / 2 * 1e3
+  let iq_trim_ma = (($array_p) + ($array_n)) / 2 * 1e3
   let code_trim = 16 * (v(d4) gt $threshold) + 8 * (v(d3) gt $threshold) + 4 * (v(d2) gt $threshold) + 2 * (v(d1) gt $threshold) + (v(d0) gt $threshold)
   set iq_trim_$path = "$&iq_trim_ma"
   set code_trim_$path = "$&code_trim"

@@ -4,7 +4,7 @@
 xbias vdd vss iref vbn vbng vbnc vbp vbpc sukha_bias
 xfb in inn out vdd vss run holdb u1 u0 vcm sukha_fb
 xota vdd vss vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
-xout vss vddo vsso gp gn out rp fp rn fn sp sn sukha_out
+xout vss vddo_pin vsso_pin gp gn out rp_pin fp_pin rn_pin fn_pin sp_pin sn_pin sukha_out
 xicmp vdd dvdd vss vcm sp sn vbng clk cmp sukha_icmp
 xdac vdd vss vbnd t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn sukha_dac
 
@@ -26,4 +26,17 @@ xlvlramp3 vdd dvdd vss ramp3 u3 sukha_lvl
 xlvlramp2 vdd dvdd vss ramp2 u2 sukha_lvl
 xlvlramp1 vdd dvdd vss ramp1 u1 sukha_lvl
 xlvlramp0 vdd dvdd vss ramp0 u0 sukha_lvl
+
+* ammeters at sukha_out's pins
+* Wires in silicon. The benches read the array, sense and replica currents here, because extraction
+* renumbers the devices inside the neighbouring blocks. Each reads positive in operation, into xout at
+* vddo, sn, rn and fn and out of it at vsso, sp, rp and fp.
+vam_vddo vddo vddo_pin 0
+vam_vsso vsso_pin vsso 0
+vam_sp sp_pin sp 0
+vam_sn sn sn_pin 0
+vam_rp rp_pin rp 0
+vam_fp fp_pin fp 0
+vam_rn rn rn_pin 0
+vam_fn fn fn_pin 0
 .ends sukha_core

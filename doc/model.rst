@@ -55,6 +55,58 @@ drains at mid-supply and drives the comparator's inputs from current sources. Th
 released and the DAC ramp stands at its top step in every deck, as in operation. Each deck prints the delvto
 of the last transistor of every leaf, and the bench stops if any differs from the driver deck's.
 
+Every current of the quiescent model is read at sukha_out's pins, through the zero-volt sources that the
+core places in series with them, and the fixture carries those sources with the leaves. The array current
+of each side is its supply pin's current less that of its sense pin and its replica pins (``REPLICA_PINS``
+in model/decks.py). Every block deck but the comparator's parks the clock high, as the array bench does,
+so the latch rests in reset and no operating point catches it halfway through a decision.
+
+Held current
+------------
+
+The search runs once, at power-up, and the code then holds while the supply and the die temperature move.
+After the driver's calibration the bench holds the code that it found and takes operating points of the
+driver at that code: released, the ramp at its top step, unmuted, the clock parked high, zero input and
+32 ohm || 100 pF to vmid. The trim bits are dvdd levels through 1 kohm, and dvdd stays at the corner's own
+value. The points are
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Supply
+     - Temperature
+     - Figure
+   * - calibration
+     - the corner's
+     - the corner's
+     - ``iq_held_ma``
+   * - cold end
+     - 3.0 V
+     - -20 C
+     - ``iq_held_low_cold_ma``
+   * - hot end
+     - 3.6 V
+     - 85 C
+     - ``iq_held_high_hot_ma``
+   * - low supply
+     - 3.0 V
+     - the corner's
+     - ``iq_held_low_ma``
+   * - high supply
+     - 3.6 V
+     - the corner's
+     - ``iq_held_high_ma``
+
+They all run in one ngspice process, which moves vdd and vmid with ``alter`` and the temperature with
+``option temp`` before each ``op``, so the five points cost seconds. The deck holds the core as the block
+decks do, and its draws are checked against the driver's. ``iq_held_core_pct`` compares the first point
+with the transient's calibrated current, which it should reproduce to a few hundredths of a percent.
+``iq_hold_ma`` is the current at whichever end moves it further from the calibration, ``iq_hold_change_pct``
+that change, and ``iq_supply_change_pct`` the change from 3.0 to 3.6 V at the corner's temperature, both as a
+share of the calibrated current. The rows iq_hold, iq_hold_change and iq_supply_change judge them at every
+corner and at five samples at each.
+
 Distortion
 ----------
 

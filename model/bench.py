@@ -29,12 +29,14 @@ class Corner:
             self.header = environment["SIGNOFF_HEADER"]
             self.netlist = environment["SIGNOFF_NETLIST"]
             self.folder = environment["SIGNOFF_DIR"]
-            self.kelvin = float(environment["SIGNOFF_TEMP"]) + 273.15
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.kelvin = self.temp + 273.15
+            self.vdd = float(environment["SIGNOFF_VDD"])
             self.dvdd = float(environment["SIGNOFF_DVDD"])
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set") from None
         except ValueError as error:
-            raise BenchError(f"SIGNOFF_TEMP or SIGNOFF_DVDD is not a number: {error}") from None
+            raise BenchError(f"SIGNOFF_TEMP, SIGNOFF_VDD or SIGNOFF_DVDD is not a number: {error}") from None
         # signoff leaves the seed empty at the corner itself and numbers the mismatch samples
         self.sample = environment.get("SIGNOFF_SEED", "") != ""
         self.draws = {}
@@ -55,7 +57,7 @@ class Corner:
                                supplies=decks.SUPPLIES, stage=decks.STAGE, **fields)
         return spice.run(deck, self.folder, name)
 
-    def simulate_block(self, name, title, exposed=(), cut=None, clock="0", lines="", control=""):
+    def simulate_block(self, name, title, exposed=(), cut=None, clock=decks.PARKED, lines="", control=""):
         """A block deck on the driver's own core, which also prints the probes of its draws."""
         core, ports = fixture.core(exposed, cut)
         extra = ports[len(fixture.core_instances()["ports"]):]
@@ -213,6 +215,46 @@ def transistor_calibration(corner):
     return found["iq_ma"] * 1e-3, int(round(found["code_end"]))
 
 
+# ends of the specification's supply and temperature ranges
+SUPPLY_ENDS_V = (3.0, 3.6)
+TEMP_ENDS_C = (-20.0, 85.0)
+
+
+def held_current(corner, code, iq_core):
+    """The driver's operating point at the code of its own calibration, held while the supply and the
+    temperature move, all in one run on the same mismatch draws as the driver's deck."""
+    low, high = SUPPLY_ENDS_V
+    cold, hot = TEMP_ENDS_C
+    points = [("base", corner.vdd, corner.temp), ("low_cold", low, cold), ("high_hot", high, hot),
+              ("low", low, corner.temp), ("high", high, corner.temp)]
+    found = corner.simulate_block("held", "calibrated code held across supply and temperature",
+                                  control=decks.held_control(corner.dvdd, code, points))
+    values = found.values([f"iq_{name}" for name, _, _ in points])
+    return hold_figures({name: values[f"iq_{name}"] for name, _, _ in points}, iq_core)
+
+
+def hold_figures(iq, iq_core):
+    """Figures of the held current from its operating points IQ (base, low_cold, high_hot, low, high),
+    with the base against the transient's calibrated current IQ_CORE."""
+    base = iq["base"]
+    if not base > 0:
+        raise BenchError(f"the held deck gave a calibrated current of {base:g} A")
+    # the end of the ranges that moves the current most from the calibration point
+    change = {end: abs(iq[end] / base - 1) * 100 for end in ("low_cold", "high_hot")}
+    end = max(change, key=change.get)
+    return {
+        "iq_held_ma": base * 1e3,
+        "iq_hold_ma": iq[end] * 1e3,
+        "iq_hold_change_pct": change[end],
+        "iq_supply_change_pct": abs(iq["high"] - iq["low"]) / base * 100,
+        "iq_held_low_cold_ma": iq["low_cold"] * 1e3,
+        "iq_held_high_hot_ma": iq["high_hot"] * 1e3,
+        "iq_held_low_ma": iq["low"] * 1e3,
+        "iq_held_high_ma": iq["high"] * 1e3,
+        "iq_held_core_pct": (base / iq_core - 1) * 100,
+    }
+
+
 def loop_table(path):
     columns = spice.table(path)
     frequency = columns.get("frequency")
@@ -308,6 +350,7 @@ def main(argv):
         dac_p, dac_n = dacs(corner)
         side_p, side_n, code_model, iq_model = model_calibration(corner, threshold, dac_p, dac_n)
         iq_core, code_core = transistor_calibration(corner)
+        held = held_current(corner, code_core, iq_core)
         corner.check_draws()
         # gain and ratio where the search decided, among the points measured near it
         copy_p, copy_n = dac_p.current(code_model), dac_n.current(code_model)
@@ -327,6 +370,7 @@ def main(argv):
             "iq_core_ma": iq_core * 1e3,
             "iq_error_pct": quiescent.error_pct(iq_model, iq_core),
         })
+        figures.update(held)
         record = {
             "code_model": code_model,
             "code_core": code_core,

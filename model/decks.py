@@ -4,22 +4,29 @@ import os
 
 from . import fixture
 
-# Sense and replica currents of the P and N sides, read from the comparator's and the DAC's devices
-SENSE_P = "@m.{at}xicmp.xpcasc.msky130_fd_pr__pfet_g5v0d10v5[id]"
-SENSE_N = "@m.{at}xicmp.xsource_casc.msky130_fd_pr__pfet_g5v0d10v5[id]"
-# The fixed currents run in four legs each, one for every step of the DAC ramp.
-REPLICA_P = " + ".join(
-    [f"@m.{{at}}xdac.xfixed_sink{leg}.msky130_fd_pr__nfet_g5v0d10v5[id]" for leg in range(4)]
-    + [f"@m.{{at}}xdac.xsink_switch{bit}.msky130_fd_pr__nfet_g5v0d10v5[id]" for bit in range(5)])
-REPLICA_N = " + ".join(
-    [f"@m.{{at}}xdac.xfixed_source{leg}.msky130_fd_pr__pfet_g5v0d10v5[id]" for leg in range(4)]
-    + [f"@m.{{at}}xdac.xsource_switch{bit}.msky130_fd_pr__nfet_g5v0d10v5[id]" for bit in range(5)])
+# Pins of sukha_out by side: the array supply, and the sense and replica pins whose currents share it
+# with the array. Each has an ammeter vam_<pin> in the core. The replica currents leave through the P
+# pins and enter through the N pins, so a new replica pin is one more entry here.
+SUPPLY_PIN = {"p": "vddo", "n": "vsso"}
+SENSE_PIN = {"p": "sp", "n": "sn"}
+REPLICA_PINS = {"p": ("rp", "fp"), "n": ("rn", "fn")}
 
 
-def currents(at=""):
-    """Control lines that set the vectors sense_p, sense_n, replica_p and replica_n."""
-    names = {"sense_p": SENSE_P, "sense_n": SENSE_N, "replica_p": REPLICA_P, "replica_n": REPLICA_N}
-    return "\n".join(f"let {name} = {vector.format(at=at)}" for name, vector in names.items()) + "\n"
+def ammeter(pin, at="xdut."):
+    return f"i(v.{at}vam_{pin})"
+
+
+def currents(at="xdut."):
+    """Control lines that set the vectors supply_p, sense_p, replica_p and array_p, and their N
+    counterparts, from the ammeters of the core instance AT."""
+    lines = []
+    for side in "pn":
+        replica = " + ".join(ammeter(pin, at) for pin in REPLICA_PINS[side])
+        lines += [f"let supply_{side} = {ammeter(SUPPLY_PIN[side], at)}",
+                  f"let sense_{side} = {ammeter(SENSE_PIN[side], at)}",
+                  f"let replica_{side} = {replica}",
+                  f"let array_{side} = supply_{side} - sense_{side} - replica_{side}"]
+    return "\n".join(lines) + "\n"
 
 
 # Supplies and bias, with the standby block released and the DAC ramp at its top step as in
@@ -305,6 +312,10 @@ ccmp cmp 0 10f
 clive live 0 10f
 """
 
+# Clock parked high, as the array bench parks it. The latch then rests in reset with its tail off, so
+# an operating point holds no latch caught halfway through a decision.
+PARKED = "{dvdd}"
+
 # first falling edge of the clock at 1 us, as in the driver's search
 STROBE = "PULSE(0 {dvdd} 0.5u 20n 20n 480n 1u)"
 
@@ -342,7 +353,7 @@ itrim_n vdd rn dc 0
 """
 
 
-def board(extra, clock="0"):
+def board(extra, clock=PARKED):
     return BOARD.format(extra=" ".join(extra), clock=clock)
 
 
@@ -353,11 +364,11 @@ def code_alters(code, dvdd):
 
 def dac_control(dvdd):
     """Replica currents at code 0 and at each lone bit."""
-    lines = [code_alters(0, dvdd), "op", currents("xdut."),
+    lines = [code_alters(0, dvdd), "op", currents(),
              "let replica_p_zero = replica_p", "let replica_n_zero = replica_n",
              "print replica_p_zero replica_n_zero"]
     for bit in range(5):
-        lines += [code_alters(1 << bit, dvdd), "op", currents("xdut."),
+        lines += [code_alters(1 << bit, dvdd), "op", currents(),
                   f"let replica_p_bit{bit} = replica_p", f"let replica_n_bit{bit} = replica_n",
                   f"print replica_p_bit{bit} replica_n_bit{bit}"]
     return "\n".join(lines) + "\n"
@@ -371,11 +382,12 @@ def stage_control(dvdd, trims):
         lines.append(f"alter vunmute dc = {unmute:g}")
         for index, (trim_p, trim_n) in enumerate(trims):
             lines += [f"alter itrim_p dc = {trim_p:.6g}", f"alter itrim_n dc = {trim_n:.6g}", "op",
-                      currents("xdut.")]
-            for side, pin, trim in (("p", "vpo", trim_p), ("n", "vno", trim_n)):
+                      currents()]
+            # the extra trim currents flow through the replica pins' ammeters
+            for side in "pn":
                 copy, array, sense = (f"{name}_{side}_{mode}{index}" for name in ("copy", "array", "sense"))
-                lines += [f"let {copy} = replica_{side} + {trim:.6g}",
-                          f"let {array} = i({pin}) - sense_{side} - {copy}",
+                lines += [f"let {copy} = replica_{side}",
+                          f"let {array} = array_{side}",
                           f"let {sense} = sense_{side}",
                           f"print {copy} {array} {sense}"]
     return "\n".join(lines) + "\n"
@@ -404,12 +416,21 @@ def comparator_control(dvdd, code, fixed, low, high, steps):
     return "\n".join(lines) + "\n"
 
 
+def held_control(dvdd, code, points):
+    """Mean array current at CODE, unmuted, at each point (name, vdd, temp) in turn, all in one run."""
+    lines = [code_alters(code, dvdd), f"alter vunmute dc = {dvdd:g}"]
+    for name, vdd, temp in points:
+        lines += [f"alter vvdd dc = {vdd:g}", f"alter vmid dc = {vdd / 2:g}", f"option temp = {temp:g}",
+                  "op", currents(), f"let iq_{name} = (array_p + array_n) / 2", f"print iq_{name}"]
+    return "\n".join(lines) + "\n"
+
+
 def untrimmed_control(dvdd):
     """Mean array current of the muted core at every code."""
     lines = []
     for code in range(32):
-        lines += [code_alters(code, dvdd), "op", currents("xdut."),
-                  f"let iq_{code} = (i(vpo) + i(vno) - sense_p - sense_n - replica_p - replica_n) / 2",
+        lines += [code_alters(code, dvdd), "op", currents(),
+                  f"let iq_{code} = (array_p + array_n) / 2",
                   f"print iq_{code}"]
     return "\n".join(lines) + "\n"
 
@@ -418,19 +439,23 @@ STARTUP = os.path.join(fixture.ROOT, "benches", "startup.sp")
 HARNESS = os.path.join(fixture.ROOT, "benches", "harness.inc")
 CORE_INCLUDE = ".include ../circuit/sukha_core.spice"
 HARNESS_INCLUDE = ".include harness.inc"
+ARRAY_CURRENT = os.path.join(fixture.ROOT, "benches", "array_current.inc")
+ARRAY_CURRENT_INCLUDE = ".include array_current.inc"
 
 
 def driver(header, netlist, probes, root=fixture.ROOT):
-    """The startup bench's own deck and harness, with signoff's header and netlist as signoff gives
-    them to it, and the probes of its draws printed at the end."""
+    """The startup bench's own deck, harness and array currents, with signoff's header and netlist as
+    signoff gives them to it, and the probes of its draws printed at the end."""
     try:
         with open(STARTUP) as handle:
             lines = handle.read().splitlines()
         with open(HARNESS) as handle:
             harness = handle.read().replace("$ROOT", root)
+        with open(ARRAY_CURRENT) as handle:
+            array_current = handle.read().rstrip("\n")
     except OSError as error:
         raise fixture.FixtureError(f"can't read the startup bench: {error}") from None
-    for expected in (CORE_INCLUDE, HARNESS_INCLUDE, "quit"):
+    for expected in (CORE_INCLUDE, HARNESS_INCLUDE, ARRAY_CURRENT_INCLUDE, "quit"):
         if lines.count(expected) != 1:
             raise fixture.FixtureError(f"{STARTUP} does not hold the line {expected!r} exactly once")
     body = []
@@ -439,6 +464,8 @@ def driver(header, netlist, probes, root=fixture.ROOT):
             line = f".include {os.path.join(root, 'circuit', 'sukha_core.spice')}"
         elif line == HARNESS_INCLUDE:
             line = harness
+        elif line == ARRAY_CURRENT_INCLUDE:
+            line = array_current
         elif line == "quit":
             line = fixture.probe_lines(probes) + line
         body.append(line)

@@ -14,7 +14,8 @@ class FixtureError(Exception):
 
 
 def subcircuits(text):
-    """Instance lines of each subcircuit in TEXT, by lower-case name, in their order."""
+    """Instance lines and voltage sources of each subcircuit in TEXT, by lower-case name, in their
+    order."""
     found = {}
     current = None
     for line in text.splitlines():
@@ -24,13 +25,15 @@ def subcircuits(text):
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1].lower()
-            found[current] = {"ports": [word.lower() for word in words[2:]], "instances": []}
+            found[current] = {"ports": [word.lower() for word in words[2:]], "instances": [], "sources": []}
         elif keyword == ".ends":
             current = None
         elif current and keyword.startswith("x"):
             # parameters such as w=1 follow the model name
             nodes = [word.lower() for word in words[1:] if "=" not in word]
             found[current]["instances"].append((keyword, nodes[:-1], nodes[-1]))
+        elif current and keyword.startswith("v"):
+            found[current]["sources"].append((keyword, [word.lower() for word in words[1:3]], words[3:]))
     return found
 
 
@@ -43,13 +46,17 @@ def core_instances(path=CORE):
     core = subcircuits(text).get("sukha_core")
     if not core or not core["instances"]:
         raise FixtureError(f"{path} holds no subcircuit sukha_core")
+    for name, _, value in core["sources"]:
+        if value != ["0"]:
+            raise FixtureError(f"{name} in the core of {path} is not a zero-volt ammeter")
     return core
 
 
 def core(exposed=(), cut=None, path=CORE):
     """The core as subcircuit model_core, with inner nets EXPOSED as extra ports, and the pins of some
     leaves CUT from their nets: cut maps a leaf's instance name to {net: new net}. New nets are
-    exposed too. Returns the subcircuit's text and its ports.
+    exposed too. The core's ammeters come along unchanged, after the leaves. Returns the
+    subcircuit's text and its ports.
 
     ngspice draws each device's mismatch from one seeded sequence as it expands the netlist, so a
     block alone in a deck would get other draws than in the driver. The leaves therefore keep the
@@ -58,6 +65,7 @@ def core(exposed=(), cut=None, path=CORE):
     original = core_instances(path)
     ports = list(original["ports"])
     inner = {net for _, nodes, _ in original["instances"] for net in nodes}
+    inner |= {net for _, nodes, _ in original["sources"] for net in nodes}
     for net in exposed:
         if net not in inner:
             raise FixtureError(f"the core has no net {net}")
@@ -75,6 +83,7 @@ def core(exposed=(), cut=None, path=CORE):
         wired = [renames.get(net, net) for net in nodes]
         extra += [net for net in renames.values() if net not in extra and net not in ports]
         lines.append(" ".join([name] + wired + [cell]))
+    lines += [" ".join([name] + nodes + ["0"]) for name, nodes, _ in original["sources"]]
     ports += extra
     text = "\n".join([f".subckt {NAME} " + " ".join(ports)] + lines + [f".ends {NAME}"])
     return text + "\n", ports

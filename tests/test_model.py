@@ -275,7 +275,8 @@ def test_points_near_the_decision_take_over_from_a_squeezed_coarse_point():
 CORE_TEXT = """* test core
 .subckt sukha_core vdd vss a out
 xfirst vdd vss a mid cell_a
-xsecond vdd vss mid out cell_b
+vam_mid mid mid_pin 0
+xsecond vdd vss mid_pin out cell_b
 .ends sukha_core
 """
 
@@ -302,8 +303,21 @@ def test_fixture_keeps_the_order_and_cuts_one_leaf(core_file):
     lines = text.splitlines()
     assert lines[0] == ".subckt model_core vdd vss a out mid out_test"
     assert lines[1] == "xfirst vdd vss a mid cell_a"
-    assert lines[2] == "xsecond vdd vss mid out_test cell_b"
+    assert lines[2] == "xsecond vdd vss mid_pin out_test cell_b"
+    assert lines[3] == "vam_mid mid mid_pin 0"
     assert ports == ["vdd", "vss", "a", "out", "mid", "out_test"]
+
+
+def test_fixture_exposes_an_ammeters_net(core_file):
+    _, ports = fixture.core(exposed=["mid_pin"], path=core_file)
+    assert ports[-1] == "mid_pin"
+
+
+def test_fixture_refuses_a_source_that_is_not_an_ammeter(tmp_path):
+    path = tmp_path / "core.spice"
+    write(path, CORE_TEXT.replace("mid_pin 0", "mid_pin 1").splitlines())
+    with pytest.raises(fixture.FixtureError, match="vam_mid"):
+        fixture.core(path=str(path))
 
 
 @pytest.mark.parametrize("exposed, cut, word", [(["nowhere"], None, "net"),
@@ -329,7 +343,7 @@ def test_draw_probes_refuse_a_missing_cell(core_file):
 
 def corner_with_draws(tmp_path, draws):
     environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_TEMP": "27", "SIGNOFF_DVDD": "1.8"}
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.8"}
     corner = bench.Corner(environment)
     corner._probes = {"draw_xfirst": "a", "draw_xsecond": "b"}
     for name, values in draws.items():
@@ -352,7 +366,7 @@ def test_equal_draws_pass_and_one_moved_draw_fails(tmp_path):
 
 def test_sample_runs_are_told_by_the_seed(tmp_path):
     environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_TEMP": "27", "SIGNOFF_DVDD": "1.8", "SIGNOFF_SEED": ""}
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.8", "SIGNOFF_SEED": ""}
     assert not bench.Corner(environment).sample
     environment["SIGNOFF_SEED"] = "3"
     assert bench.Corner(environment).sample
@@ -366,6 +380,51 @@ def test_driver_deck_is_the_startup_bench_with_header_netlist_and_probes():
     assert ".include /project/circuit/sukha_core.spice" in lines
     assert "$ROOT" not in deck and "/project/build/rtl/sukha_cal.vvp" in deck
     assert lines.index("print draw_xfirst") < lines.index("quit")
+
+
+def test_driver_deck_holds_the_array_currents_in_place_of_their_include():
+    deck = decks.driver("/h.spice", "/n.spice", {}, root="/project")
+    assert decks.ARRAY_CURRENT_INCLUDE not in deck.splitlines()
+    assert deck.index("let array_p =") > deck.index("run")
+
+
+def test_array_current_has_a_term_for_every_pin_of_its_side():
+    lines = decks.currents().splitlines()
+    assert "let replica_p = i(v.xdut.vam_rp) + i(v.xdut.vam_fp)" in lines
+    assert "let replica_n = i(v.xdut.vam_rn) + i(v.xdut.vam_fn)" in lines
+    assert "let array_p = supply_p - sense_p - replica_p" in lines
+    assert "let supply_n = i(v.xdut.vam_vsso)" in lines
+    assert "let sense_n = i(v.xdut.vam_sn)" in lines
+
+
+def test_block_decks_park_the_clock_high_unless_told():
+    assert "vclk clkdrive 0 {dvdd}" in decks.board([]).splitlines()
+    assert "vclk clkdrive 0 PULSE(0 1.8" in decks.board([], decks.STROBE.format(dvdd=1.8))
+
+
+def test_held_figures_take_the_end_that_moves_the_current_most():
+    iq = {"base": 1.0e-3, "low_cold": 0.97e-3, "high_hot": 1.12e-3, "low": 0.99e-3, "high": 1.05e-3}
+    figures = bench.hold_figures(iq, 1.001e-3)
+    assert figures["iq_held_ma"] == pytest.approx(1.0)
+    assert figures["iq_hold_ma"] == pytest.approx(1.12)
+    assert figures["iq_hold_change_pct"] == pytest.approx(12)
+    assert figures["iq_supply_change_pct"] == pytest.approx(6)
+    assert figures["iq_held_core_pct"] == pytest.approx(-0.0999, abs=1e-4)
+    iq["low_cold"] = 0.85e-3
+    assert bench.hold_figures(iq, 1e-3)["iq_hold_ma"] == pytest.approx(0.85)
+
+
+def test_held_figures_refuse_a_calibration_point_without_current():
+    with pytest.raises(bench.BenchError, match="calibrated current"):
+        bench.hold_figures({"base": 0.0, "low_cold": 1e-3, "high_hot": 1e-3, "low": 1e-3, "high": 1e-3}, 1e-3)
+
+
+def test_held_deck_moves_supply_mid_supply_and_temperature_before_each_point():
+    lines = decks.held_control(1.8, 9, [("base", 3.3, 27), ("high_hot", 3.6, 85)]).splitlines()
+    start = lines.index("alter vvdd dc = 3.6")
+    assert lines[start:start + 4] == ["alter vvdd dc = 3.6", "alter vmid dc = 1.8", "option temp = 85", "op"]
+    assert lines.index("print iq_base") < start < lines.index("print iq_high_hot")
+    assert "alter vunmute dc = 1.8" in lines and "alter vd0 dc = 1.8" in lines and "alter vd1 dc = 0" in lines
 
 
 def test_driver_deck_refuses_a_startup_bench_without_its_includes(tmp_path, monkeypatch):
@@ -434,7 +493,8 @@ def test_table_refuses_a_missing_file(tmp_path):
 
 
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_DVDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD",
+                 "SIGNOFF_DVDD"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
@@ -444,7 +504,7 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
 
 def test_block_decks_alone_refuse_a_mismatch_sample(tmp_path, monkeypatch):
     environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_TEMP": "27", "SIGNOFF_DVDD": "1.8", "SIGNOFF_SEED": "3"}
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.8", "SIGNOFF_SEED": "3"}
     with pytest.raises(bench.BenchError, match="corners only"):
         bench.model_alone(bench.Corner(environment))
 

@@ -129,15 +129,17 @@ since the logic's outputs can't rise above its own supply while it ramps (benche
 | sn_loop | sukha_bias and sukha_icmp with sense units at 10 uA, the sn regulation loop opened at its amplifier's gate on a copy of the netlist, loop gain by Tian's double injection | pm_deg, ugf_mhz, dc_gain_db |
 | array (signoff/sukha_out.toml) | the extracted sukha_out in the core with every other block from its schematic, operating point in operation (released, ramp at its top step, unmuted) at the nominal code and zero input | p_ratio_pct, n_ratio_pct, p_ratio_err_pct, n_ratio_err_pct, p_array_ma, n_array_ma, sp_out_mv, sn_out_mv, out_mv |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
-| model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, and the whole driver's calibration with the logic in the loop as the startup bench runs it; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
+| model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, the whole driver's calibration with the logic in the loop as the startup bench runs it, and operating points at the code it found with the supply and temperature moved; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, iq_held_ma, iq_hold_ma, iq_hold_change_pct, iq_supply_change_pct, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
 | model_cal | the model's block decks alone and its own calibration from them, at the corners, for the row iq_model and its fault | threshold_ua, polarity, gain_p, gain_n, code_model, iq_model_ma |
 | flow | sukha_cal through the OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | slack_ns, violations |
 
 The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm. vcm is fed from the same
 source through 25 kohm, a codec's 2 x 50 kohm VMID divider, with no capacitor in the benches that calibrate
 and with 1 uF in the loop and noise benches. The quiescent current is the mean of the two 100-unit array
-currents: the array supply pin currents less the sense and replica currents, which the benches read from
-the comparator's and the DAC's devices. iref is a 10 uA source with 100 Mohm beside it. The noise bench
+currents: the array supply pin currents less the sense and replica currents. The benches read all of
+them at sukha_out's own pins, through zero-volt sources that the core places in series with vddo, vsso,
+sp, sn, rp, fp, rn and fn (benches/array_current.inc), since extraction renumbers the devices of the
+neighbouring blocks. iref is a 10 uA source with 100 Mohm beside it. The noise bench
 drives the input with no source resistance, so that only the driver's own noise is referred to it. The loop
 bench breaks the loop with a 0 V source between the output and the feedback network for its AC runs only.
 The drive figure err_pct is the largest deviation of out from the inverted input over one whole period, after the output offset is removed, as a
