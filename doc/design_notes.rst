@@ -307,3 +307,91 @@ A straight line across the threshold put the model one code high
   model chose code 10 where the driver chose 9 (2.99% apart at tt). The bench now measures the stage again
   at the DAC's currents for the codes from one below the model's decision to two above, and those points
   take over there. The same run then gave code 9 for both and 0.007%.
+
+Clock parked alike in the model and the array bench
+  The model's block decks parked the comparator clock low and the array bench parked it high. Every block
+  deck but the comparator's now parks it high too, so the latch rests in reset with its tail off and an
+  operating point can't hold it halfway through a decision. The clock reaches neither sp nor sn, and
+  nothing moved. model_cal at tt printed the same figures either way (code 9, 0.99863 mA, gains 100.073
+  and 102.558), and the held current's deck at tt, code 9, gave the same array current to ten digits
+  (0.99867908 mA).
+
+Currents at the output core's ports
+-----------------------------------
+
+Each array shares its supply pin with its sense unit and its replica stack, so the quiescent current is
+the supply pin's current less theirs. The benches took those off with the drain currents of devices inside
+sukha_icmp and sukha_dac, read by their schematic names (xpcasc, xfixed_sink0 and so on). Extraction
+renumbers devices, so every quiescent-current figure would have been lost as soon as either block was drawn.
+
+The core now places a zero-volt source in series with each of sukha_out's pins that carries the array
+supply or a sense or replica current, named after the pin (vam_vddo, vam_vsso, vam_sp, vam_sn, vam_rp,
+vam_fp, vam_rn and vam_fn). In silicon they are wires. Each reads positive in operation, so that
+
+    P array = i(vam_vddo) - i(vam_sp) - i(vam_rp) - i(vam_fp)
+
+    N array = i(vam_vsso) - i(vam_sn) - i(vam_rn) - i(vam_fn)
+
+The benches that hold the core as xdut take both from benches/array_current.inc, the loop bench wires its
+own ammeters beside its leaves, and the model lists the pins once (``REPLICA_PINS`` in model/decks.py). A
+new replica pin is then one more ammeter, one more term in each of these, and one more saved vector in the
+startup and cal_input benches. The model's fixture copies the ammeters with the leaves, after them, so the
+mismatch draws keep their order.
+
+The figures before and after, each from `signoff sim` of one bench at tt with ``--samples 0`` (array through
+signoff/sukha_out.toml, on the extracted core), on commit f7e30ac and on commit 93b8e84, which made the
+change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - f7e30ac
+     - 93b8e84
+   * - startup
+     - iq_ma, code_end, cal_cycles
+     - 0.99867, 9, 32.523
+     - 0.99867, 9, 32.523
+   * - startup
+     - idd_ma (row idle)
+     - 1.361236
+     - 1.361234
+   * - startup
+     - vos_mv, pop_mv
+     - -0.052638, 3.6099
+     - -0.052638, 3.6117
+   * - cal_input
+     - iq_ma (row iq_cal_input)
+     - 0.998674
+     - 0.9986739
+   * - loop
+     - iq_code0_ma, iq_code10_ma, iq_code31_ma
+     - 0.73667, 1.0279, 1.6378
+     - 0.73667, 1.0279, 1.6378
+   * - loop
+     - iq_trim_ma, code_trim, supply_shift_pct
+     - 0.99868, 9, 0.01932553
+     - 0.99868, 9, 0.01932553
+   * - array
+     - p_array_ma, n_array_ma
+     - 1.027, 1.0286
+     - 1.027, 1.0286
+   * - array
+     - p_ratio_pct, n_ratio_pct
+     - -0.1119706, 0.00418751
+     - -0.111978, 0.004170273
+   * - model_cal
+     - code_model, iq_model_ma, gain_p, gain_n
+     - 9, 0.99863, 100.073, 102.558
+     - 9, 0.99863, 100.073, 102.558
+   * - model_cal
+     - threshold_ua
+     - 20.2666
+     - 20.2833
+
+The sense ratios move by under 0.00002 points, since a pin's current also carries what else flows on its
+net, such as junction leakage, which a drain current leaves out. The pop, a peak in a transient, moved by
+0.05% with the netlist's new elements. The comparator deck's N crossing moved by one step of its
+bisection (11.3303 to 11.3260 uA), which moves the threshold by 17 nA. A latched decision within one step
+of the threshold turns on the numerics of its transient, and neither the model's code nor its current moved.
