@@ -316,6 +316,16 @@ Clock parked alike in the model and the array bench
   and 102.558), and the held current's deck at tt, code 9, gave the same array current to ten digits
   (0.99867908 mA).
 
+The calibrated current does not hold
+  The model bench now holds the code that the driver's calibration found and takes operating points at the
+  ends of the supply and temperature ranges. At ss_cold (`signoff sim` of the model bench with five samples,
+  commit 93b8e84) the operating point at the calibration point reproduced the transient's current to
+  0.003%, and with the code held the current rose 10.4 to 14.6% at 3.6 V, 85 C and 8.5 to 9.2% from 3.0 to
+  3.6 V at -20 C. The highest was 1.145 mA (sample 4, calibrated at code 13 and 1.026 mA). The replica's
+  copies are diode-connected, while the arrays' drains sit at out and the floating pair's VDS follows vdd.
+  The rows iq_hold_change and iq_supply_change stay pending until the replica's copies see the drain
+  voltages of what they copy.
+
 Currents at the output core's ports
 -----------------------------------
 
