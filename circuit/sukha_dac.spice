@@ -27,7 +27,8 @@ xfixed_diode_p fixed_p fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=
 
 * Fixed currents of the four copies, each in four legs of a quarter, leg k on with u_k, so the ramp
 * raises the replica currents in steps. Switches sit on the drain side, away from vbn and fixed_p.
-* The sinks mirror vbn straight: their drains sit at rn or vcm, near the diode's own vds.
+* The sinks mirror vbn straight: their drains sit at rn or vcm, near the diode's own vds. The W 2 legs
+* read the narrow-width effect and give 6.7 to 7.4 uA over the corners; the calibration takes that up.
 * output copy sink from rpd, 7 uA
 xbase_sink0 base_sink_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xbase_sink_switch0 rpd u0 base_sink_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -97,8 +98,8 @@ xramp_p3 ub3 u3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps
 * Drain loops. Each copy's drain is held where the device it copies has its drain, so a copy sees the
 * same vds over supply and temperature: an output copy's at vcm, as out sits there; a floating copy's at
 * the other stack's gate node, as the pair's drain sits at the other array's gate. Each amplifier drives
-* the copy's gate, with a Miller capacitor and a nulling resistor across the copy. The resistor is about
-* 1/gm of the copy at the ramp's first step, where the right-half-plane zero would come lowest. Each tail is
+* the copy's gate, with a Miller capacitor and a nulling resistor across the copy, which keeps the copy's
+* right-half-plane zero out of the loop's band. Each tail is
 * in four legs on the ramp bits, as the copies' currents are: with the tail fixed, the amplifier's gm stayed
 * at its full value while the copy's fell to a quarter at the first step, and the loops oscillated there.
 
