@@ -143,7 +143,7 @@ def stage_points(corner, name, trims):
     """Copy, array and sense currents of both sides at code 0 with each pair of extra trim
     currents (P, N), muted and running."""
     found = corner.simulate_block(name, "output stage against its replica current",
-                                  exposed=["rp", "rn"], lines=decks.STAGE_LINES,
+                                  exposed=["rpd", "rnd"], lines=decks.STAGE_LINES,
                                   control=decks.stage_control(corner.dvdd, trims))
     points = {}
     for side in "pn":

@@ -347,9 +347,9 @@ DAC_LINES = """vgp gp vddo 0
 vgn gn 0 0
 """
 
-# extra trim currents, sunk from rp and sourced into rn as the DAC's own are
-STAGE_LINES = """itrim_p rp 0 dc 0
-itrim_n vdd rn dc 0
+# extra trim currents, sunk from rpd and sourced into rnd as the DAC's own are
+STAGE_LINES = """itrim_p rpd 0 dc 0
+itrim_n vdd rnd dc 0
 """
 
 
