@@ -19,6 +19,14 @@ cfpd fpd vss 30f
 * wire
 cfnd fnd vss 30f
 
+* Gate capacitors of the floating pair's lines
+* At wake fp and fn start from the rails. Where they cross the pair's threshold fast, the pair dumps
+* gp's charge into the lighter gn, the NMOS array comes on ahead of the PMOS array and out falls (17 mV
+* with 1 pF on each line at ff, 85 C). A MOS capacitor adds little while its line is still far from that
+* threshold and about 6 pF once the pair conducts, so the ramp crosses it at 0.5 to 1 V/us.
+xfp_cap vdd fp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=50 as=50 pd=101 ps=101
+xfn_cap vss fn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=50 as=50 pd=101 ps=101
+
 * pmos reference for the sources
 * 7 uA, the vbn diode's density
 xfixed_ref fixed_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=4 ad=3.5 as=3.5 pd=15 ps=15
@@ -65,24 +73,12 @@ xfixed_source2 source_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 xfixed_source_switch2 source_leg2 ub2 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfixed_source3 source_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xfixed_source_switch3 source_leg3 ub3 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* feed of Mfpr's current into rp, 7 uA, so the rp loop carries none of it
-xfeed0 feed_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfeed_switch0 feed_leg0 ub0 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfeed1 feed_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfeed_switch1 feed_leg1 ub1 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfeed2 feed_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfeed_switch2 feed_leg2 ub2 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfeed3 feed_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xfeed_switch3 feed_leg3 ub3 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* drain of Mfnr's current from rn, 7 uA
-xdrain0 drain_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xdrain_switch0 rn u0 drain_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xdrain1 drain_leg1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xdrain_switch1 rn u1 drain_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xdrain2 drain_leg2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xdrain_switch2 rn u2 drain_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xdrain3 drain_leg3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xdrain_switch3 rn u3 drain_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* feed of Mfpr's current into rp and drain of Mfnr's from rn, 7 uA each, on with the loops at the last
+* ramp step; while the copies are diodes they would take the copy's current from the output copy
+xfeed feed_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+xfeed_switch feed_leg ub3 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xdrain drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrain_switch rn u3 drain_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * ramp inverters for the pmos switches
 * minimum size
@@ -95,24 +91,28 @@ xramp_p2 ub2 u2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps
 xramp_n3 ub3 u3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xramp_p3 ub3 u3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
+* Diode switches. Until the ramp's last step each copy is a diode, as the replica always was, so the
+* stage wakes on the ramp as before; the loops, their tails and the feeds come on with u3 and only
+* correct the copies' drain voltages. A loop left running at the ramp's first step, with the copy at a
+* quarter of its current, oscillated.
+xrp_short rp u3 rpd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xrn_short rn ub3 rnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* fp sits anywhere from 0.45 V to vdd - 1.4 V, so a transmission gate
+xfp_short_n fp ub3 fpd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfp_short_p fp u3 fpd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xfn_short_n fn ub3 fnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfn_short_p fn u3 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
 * Drain loops. Each copy's drain is held where the device it copies has its drain, so a copy sees the
 * same vds over supply and temperature: an output copy's at vcm, as out sits there; a floating copy's at
 * the other stack's gate node, as the pair's drain sits at the other array's gate. Each amplifier drives
 * the copy's gate, with a Miller capacitor and a nulling resistor across the copy, which keeps the copy's
-* right-half-plane zero out of the loop's band. Each tail is
-* in four legs on the ramp bits, as the copies' currents are: with the tail fixed, the amplifier's gm stayed
-* at its full value while the copy's fell to a quarter at the first step, and the loops oscillated there.
+* right-half-plane zero out of the loop's band.
 
 * rp: holds rpd at vcm; nmos pair, since rp sits a vgs below vdd
-* 3.5 uA in four legs
-xrp_tail0 rp_tail_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-xrp_tail_switch0 rp_tail u0 rp_tail_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xrp_tail1 rp_tail_leg1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-xrp_tail_switch1 rp_tail u1 rp_tail_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xrp_tail2 rp_tail_leg2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-xrp_tail_switch2 rp_tail u2 rp_tail_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xrp_tail3 rp_tail_leg3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
-xrp_tail_switch3 rp_tail u3 rp_tail_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* 3.5 uA
+xrp_tail rp_tail_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+xrp_tail_switch rp_tail u3 rp_tail_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xrp_plus rp_mirror rpd rp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xrp_minus rp vcm rp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xrp_diode rp_mirror rp_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
@@ -122,15 +122,9 @@ xrp_miller rp rp_zero sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrp_null rp_zero rpd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * rn: holds rnd at vcm; pmos pair, since rn sits a vgs above ground and below the pair's tail at ff
-* 3.5 uA in four legs
-xrn_tail0 rn_tail_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
-xrn_tail_switch0 rn_tail_leg0 ub0 rn_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xrn_tail1 rn_tail_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
-xrn_tail_switch1 rn_tail_leg1 ub1 rn_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xrn_tail2 rn_tail_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
-xrn_tail_switch2 rn_tail_leg2 ub2 rn_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xrn_tail3 rn_tail_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
-xrn_tail_switch3 rn_tail_leg3 ub3 rn_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* 3.5 uA
+xrn_tail rn_tail_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+xrn_tail_switch rn_tail_leg ub3 rn_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xrn_plus rn_mirror rnd rn_tail rn_tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xrn_minus rn vcm rn_tail rn_tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xrn_diode rn_mirror rn_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
@@ -141,15 +135,9 @@ xrn_null rn_zero rnd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * fp: holds fpd at rn. Its inputs sit near 1 V and its output climbs to vdd - 1.4 V, so the pmos pair's
 * currents are turned to a rail-to-rail output.
-* 1.75 uA in four legs
-xfp_tail0 fp_tail_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
-xfp_tail_switch0 fp_tail_leg0 ub0 fp_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfp_tail1 fp_tail_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
-xfp_tail_switch1 fp_tail_leg1 ub1 fp_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfp_tail2 fp_tail_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
-xfp_tail_switch2 fp_tail_leg2 ub2 fp_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfp_tail3 fp_tail_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
-xfp_tail_switch3 fp_tail_leg3 ub3 fp_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* 1.75 uA
+xfp_tail fp_tail_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfp_tail_switch fp_tail_leg ub3 fp_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfp_plus fp_sink fpd fp_tail fp_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xfp_minus fp_source rn fp_tail fp_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xfp_sink_diode fp_sink fp_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -158,20 +146,14 @@ xfp_turn fp_up fp_source vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 
 xfp_up_diode fp_up fp_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfp_up fp fp_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfp_down fp fp_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-* 2 pF, 20 kohm
-xfp_miller fp fp_zero sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 4 pF, 20 kohm, against the 6 pF of the MOS capacitor on fp
+xfp_miller fp fp_zero sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xfp_null fp_zero fpd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * fn: holds fnd at rp, the same turned to rail to rail
-* 1.75 uA in four legs
-xfn_tail0 fn_tail_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=1 as=1 pd=5 ps=5
-xfn_tail_switch0 fn_tail u0 fn_tail_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfn_tail1 fn_tail_leg1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=1 as=1 pd=5 ps=5
-xfn_tail_switch1 fn_tail u1 fn_tail_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfn_tail2 fn_tail_leg2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=1 as=1 pd=5 ps=5
-xfn_tail_switch2 fn_tail u2 fn_tail_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xfn_tail3 fn_tail_leg3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=1 as=1 pd=5 ps=5
-xfn_tail_switch3 fn_tail u3 fn_tail_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* 1.75 uA
+xfn_tail fn_tail_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xfn_tail_switch fn_tail u3 fn_tail_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfn_plus fn_source fnd fn_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xfn_minus fn_sink rp fn_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xfn_source_diode fn_source fn_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -180,8 +162,8 @@ xfn_turn fn_down fn_sink vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 
 xfn_down_diode fn_down fn_down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfn_down fn fn_down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfn_up fn fn_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-* 2 pF, 20 kohm
-xfn_miller fn fn_zero sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 4 pF, 20 kohm, against the 6 pF of the MOS capacitor on fn
+xfn_miller fn fn_zero sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xfn_null fn_zero fnd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * trim bias
