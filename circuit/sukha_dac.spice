@@ -125,8 +125,8 @@ xrp_null rp_zero rpd vss sky130_fd_pr__res_high_po w=0.35 l=10
 * 3.5 uA
 xrn_tail rn_tail_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 xrn_tail_switch rn_tail_leg ub3 rn_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xrn_plus rn_mirror rnd rn_tail rn_tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
-xrn_minus rn vcm rn_tail rn_tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+xrn_plus rn_mirror rnd rn_tail rn_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xrn_minus rn vcm rn_tail rn_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xrn_diode rn_mirror rn_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xrn_out rn rn_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * 1.25 pF, 10 kohm
