@@ -7,7 +7,9 @@ an inverting amplifier of gain -1 around a pair of 10 kohm poly resistors, built
 with a PMOS input pair, a floating class-AB control pair and common-source output arrays of 100 units each,
 with Miller compensation from the output.
 
-A replica of the output stage sets the quiescent current so that it holds against supply changes. At
+A replica of the output stage sets the quiescent current. Its copies see the drain voltages of the
+devices they copy (loops hold the output copies' drains at vcm and the floating copies' drains at the other
+stack's gate node), so the current holds when the supply or the die temperature moves after calibration. At
 start-up the driver measures the current with 1:100 sense units in both arrays, compares their mean with
 the 10 uA reference, and trims the replica with a 5-bit successive-approximation search, so mismatch
 between the replica and the arrays is calibrated out. Every device is a g5v0d10v5 transistor or a kit

@@ -316,15 +316,14 @@ Clock parked alike in the model and the array bench
   and 102.558), and the held current's deck at tt, code 9, gave the same array current to ten digits
   (0.99867908 mA).
 
-The calibrated current does not hold
-  The model bench now holds the code that the driver's calibration found and takes operating points at the
+The calibrated current did not hold
+  The model bench holds the code that the driver's calibration found and takes operating points at the
   ends of the supply and temperature ranges. At ss_cold (`signoff sim` of the model bench with five samples,
-  commit 93b8e84) the operating point at the calibration point reproduced the transient's current to
-  0.003%, and with the code held the current rose 10.4 to 14.6% at 3.6 V, 85 C and 8.5 to 9.2% from 3.0 to
-  3.6 V at -20 C. The highest was 1.145 mA (sample 4, calibrated at code 13 and 1.026 mA). The replica's
-  copies are diode-connected, while the arrays' drains sit at out and the floating pair's VDS follows vdd.
-  The rows iq_hold_change and iq_supply_change stay pending until the replica's copies see the drain
-  voltages of what they copy.
+  commit 93b8e84, before the drain loops) the operating point at the calibration point reproduced the
+  transient's current to 0.003%, and with the code held the current rose 10.4 to 14.6% at 3.6 V, 85 C and
+  8.5 to 9.2% from 3.0 to 3.6 V at -20 C. The highest was 1.145 mA (sample 4, calibrated at code 13 and
+  1.026 mA). The replica's copies were diodes, while the arrays' drains sit at out and the floating pair's
+  VDS follows vdd. The section below gives the change.
 
 Currents at the output core's ports
 -----------------------------------
@@ -336,11 +335,15 @@ renumbers devices, so every quiescent-current figure would have been lost as soo
 
 The core now places a zero-volt source in series with each of sukha_out's pins that carries the array
 supply or a sense or replica current, named after the pin (vam_vddo, vam_vsso, vam_sp, vam_sn, vam_rp,
-vam_fp, vam_rn and vam_fn). In silicon they are wires. Each reads positive in operation, so that
+vam_fp, vam_rn and vam_fn, and since the drain loops also vam_rpd, vam_fpd, vam_rnd and vam_fnd). In
+silicon they are wires. Each is oriented out of sukha_out on the P side and into it on the N side, so that
 
-    P array = i(vam_vddo) - i(vam_sp) - i(vam_rp) - i(vam_fp)
+    P array = i(vam_vddo) - i(vam_sp) - (i(vam_rp) + i(vam_fp) + i(vam_rpd) + i(vam_fpd))
 
-    N array = i(vam_vsso) - i(vam_sn) - i(vam_rn) - i(vam_fn)
+    N array = i(vam_vsso) - i(vam_sn) - (i(vam_rn) + i(vam_fn) + i(vam_rnd) + i(vam_fnd))
+
+With the drain loops the floating copy's current enters at rp and leaves at fpd, so the two cancel and the
+sum is the output copy's current at rpd.
 
 The benches that hold the core as xdut take both from benches/array_current.inc, the loop bench wires its
 own ammeters beside its leaves, and the model lists the pins once (``REPLICA_PINS`` in model/decks.py). A
@@ -405,3 +408,52 @@ net, such as junction leakage, which a drain current leaves out. The pop, a peak
 0.05% with the netlist's new elements. The comparator deck's N crossing moved by one step of its
 bisection (11.3303 to 11.3260 uA), which moves the threshold by 17 nA. A latched decision within one step
 of the threshold turns on the numerics of its transient, and neither the model's code nor its current moved.
+
+Replica copies at their originals' drain voltages
+-------------------------------------------------
+
+Operating points at code 10 with ideal elements standing in (scratch decks, ss at -20 C) split the rise of
+the held current from 3.0 to 3.6 V: about 1.4% from the output copies (Mpr and Mnr were diodes at VDS =
+VGS, while the arrays' drains sit at out), about 2.4% from the floating copies (diodes, while the pair's
+VDS is gp - gn and follows vdd one for one) and about 3% from the DAC's own mirrors, whose drains followed
+vdd. With all three ideal the rise was 0.0% and the temperature term under 1%.
+
+The change gives sukha_out four pins (rpd, rnd, fpd, fnd) for the copies' drains. In sukha_dac each copy's
+current is forced at its drain by four ramp legs, and a loop holds that drain where the copied device has
+its drain: rpd and rnd at vcm, fpd at rn (the replica's image of gn) and fnd at rp. The NMOS legs now
+mirror vbn directly, since their drains sit at rn or vcm, and the source into fnd sees vdd - rp, which is
+constant. It took three tries.
+
+Loops that rang
+  Four five-transistor loops with 1.25 pF Miller capacitors (commit 548e8e3) held the supply term to
+  1.46% at ss, -20 C, code 10. A 0.5 uA step into each drain rang for four to five cycles at 2.5 MHz in
+  the fp and fn loops, since the 6 pF MOS capacitors on fp and fn put their second pole near the crossover.
+
+Loops that oscillated at the ramp's first step
+  The review of that change (L1 to L6 in the design review) found the rp and rn amplifiers carrying the
+  floating copies' 7 uA, the rn and fp outputs out of headroom at ff, 3.6 V, and too little margin at the
+  ramp's first step. Feeds for the floating copies' currents, a PMOS pair for rn, rail-to-rail outputs for
+  fp and fn, nulling resistors and no MOS capacitors gave clean steps at full current, but at the first
+  step, with the copies at a quarter of their current and the amplifiers at full tail
+  current, a 0.05 uA kick set all four loops into a relaxation oscillation rail to rail, with a period of
+  about 3 us at ss and ff, code 0. With the tails in ramp legs too (commit d8a956e) the loops were stable
+  there, but they
+  now rose from dead tails at each wake: fp fell from vdd in 0.5 us while fn rose more slowly, the PMOS
+  array came on first and out jumped. The modes bench at ss_cold gave a 119 mV wake pop and a 67 mV
+  power-up pop (47 and 16 mV at ff_hot).
+
+Diodes until the last step
+  The copies are now diodes through switches until u3, as the replica always was, so the stage wakes on
+  the ramp exactly as before the change, and the MOS capacitors on fp and fn are back. The loops, their
+  tails and the feeds come on with u3 and make a correction of a few percent at full current. The Miller
+  capacitors of fp and fn are 4 pF against the 6 pF MOS capacitors. A 0.3 uA step into each drain at codes
+  0 and 31, ss at -20 C and ff at 85 C, then settles after one or two overshoots. With `signoff sim` at
+  --samples 0 (commit bc55736) the power-up pop was 3.94 mV at ss_cold and 5.39 mV at ff_hot, the wake pop 4.03 and 5.61 mV,
+  and the model bench's held current changed by 1.74% (ss_cold), 0.54% (tt) and 0.54% (ff_hot) to the far
+  end of the ranges, and by 1.24%, 0.34% and 0.01% from 3.0 to 3.6 V.
+
+Headroom
+  Operating points at codes 10 and 31, ss at -20 C, tt and ff at 85 C, each at 3.0 and 3.6 V, leave every
+  loop device at least 0.14 V of VDS over VDSAT (the rn tail at ss, 3.0 V, after its pair was widened from
+  W 8 to W 20). rpd sits within 17 mV of vcm and rnd 32 to 38 mV above it, fpd within 2.4 mV of rn and fnd
+  within 1.9 mV of rp.

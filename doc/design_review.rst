@@ -490,3 +490,131 @@ specification, the plan and a description of these changes worked cases through 
      - note
      - None. The design note on the first DAC step says so.
      - row pop_wake
+
+Review of the model's repairs and the array bench
+-------------------------------------------------
+
+Once the model's repairs had landed, one reviewer with the specification, the plan and the project read
+the model, its block decks, the array bench, the faults and the docs, and ran operating points on a copy
+with the code held and the supply and temperature moved. The rows give the fix made here and the run or
+test that now covers it, with figures from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - With the trim code held after calibration, the array current rose 5.6 to 8.9% from 3.0 to 3.6 V and
+       2.2 to 5.6% from -20 to 85 C. Held at the five samples that CI runs at ss_cold and 3.0 V, it rose
+       11.1 to 13.5% at 3.6 V, 85 C, and one sample reached 1.165 mA. The replica's copies were diodes,
+       while the arrays' drains sit at out and the floating pair's VDS follows vdd.
+     - the replica did not hold the current against the supply
+     - Each copy's drain is now held where the device it copies has its drain: Mpr and Mnr at vcm, Mfpr at
+       rn and Mfnr at rp, by four loops in sukha_dac that come on at the ramp's last step, and each copy's
+       current is forced at its drain. The change had its own review (L1 to L6 below). The model bench holds
+       the code that the driver's calibration found and takes operating points at both ends of the ranges.
+     - rows iq_hold (0.85 to 1.15 mA), iq_hold_change (at most 5%) and iq_supply_change (at most 2%),
+       every corner, five samples
+   * - Q2
+     - A 10% error in the model's translinear gain moved its code from 10 to 7 but its current by under 3%,
+       so model_iq passed, and the unit test asserted exactly that. Nothing judged the code.
+     - the model's main prediction was unjudged
+     - The model bench prints the distance between the model's code and the driver's.
+     - row model_code (at most one code, every corner, five samples); unit test
+       test_a_wrong_gain_hides_in_the_current_and_shows_in_the_code
+   * - Q3
+     - Every quiescent-current figure subtracted the sense and replica currents read from devices inside
+       sukha_icmp and sukha_dac by name, which extraction renumbers.
+     - blocked the layout of those blocks
+     - Zero-volt ammeters in the core at each of sukha_out's supply, sense and replica pins. The design note
+       "Currents at the output core's ports" sets the figures before and after side by side.
+     - every quiescent-current row, through benches/array_current.inc, the loop bench's own ammeters and
+       the model's pin list
+   * - Q4
+     - hold_track read only leakage at an operating point; no bench re-muted a calibrated driver.
+     - minor
+     - A transient bench (remute) calibrates, runs at the found code and mutes again at 2.5 us.
+     - row hold_track on remute.hold_mv
+   * - Q5
+     - The comparator bench stepped around the designed threshold and ran no samples.
+     - minor
+     - The bench finds the threshold by bisection with the latch clocked as in the search, then steps 0.5%
+       either side of it.
+     - row icmp, every corner, five samples
+   * - Q6
+     - The model's stage deck parked the clock low, the array bench high.
+     - minor
+     - Every block deck but the comparator's parks it high, with the reason beside it.
+     - model_cal at tt, unchanged to ten digits
+
+Review of the replica's drain loops
+-----------------------------------
+
+The answer to Q1 adds pins to sukha_out (fpd, fnd, rpd, rnd) and four loops to sukha_dac. One reviewer
+with no part in it was given the specification, the plan and a description of the change with its
+netlists, and worked cases through it with scratch decks of their own (nominal, schematic, the output
+OTA replaced by an ideal source). The change they reviewed ran every loop from the ramp's first step,
+and each loop's amplifier also carried the floating copy's current. The figures in the first column are
+theirs. The fix column describes the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The rp and rn amplifiers also fed Mfpr's and Mfnr's 7 uA, so their pairs ran at 11.5 and 4.5 uA and
+       held rpd 114 to 159 mV above vcm and rnd 125 to 188 mV below it.
+     - medium
+     - A feed of 7 uA into rp and a drain of 7 uA from rn carry the floating copies' currents, so both
+       pairs run balanced. Operating points at code 10 put rpd within 17 mV of vcm and rnd 32 to 38 mV above
+       it at every corner and both supply ends.
+     - operating points of the change (design note "Replica copies at their originals' drain voltages");
+       rows iq_hold_change and iq_supply_change
+   * - L2
+     - At ff, 3.6 V, 85 C the rn amplifier's output device was in triode (rn sits below the NMOS pair's
+       tail) and the fp amplifier had 5 mV of margin (fp climbs with vdd above the PMOS pair's tail).
+     - high
+     - rn's loop has a PMOS pair. fp's and fn's amplifiers turn both pair currents to an output that swings
+       rail to rail. At code 10 and 31, ss at -20 C and ff at 85 C, 3.0 and 3.6 V, every loop device keeps at
+       least 0.14 V of VDS over VDSAT.
+     - the same operating points; no row
+   * - L3
+     - The 6 pF MOS capacitors on fp and fn put those loops' second pole at their crossover, and at the
+       ramp's first step, with the copies at a quarter of their current, the fn loop had -4 degrees.
+     - high
+     - The copies stay diodes until the ramp's last step, and the loops, their tails and the feeds come on
+       with u3, so the loops run at the copies' full current alone. The Miller capacitors of the fp and fn
+       loops are 4 pF against the 6 pF MOS capacitors, and each Miller capacitor has a nulling resistor. A
+       step of 0.3 uA into each drain at codes 0 and 31, ss at -20 C and ff at 85 C, settles after one or two
+       overshoots. Running the loops from the first step with their tails in ramp legs removed that
+       oscillation but gave a 119 mV wake pop at ss_cold (design note).
+     - step tests of the design note; no loop-gain bench of the drain loops was built
+   * - L4
+     - Every ramp step started a large-signal slew from the rails, fp and fn arrived 1.5 us apart and the
+       current overshot 11 to 21%.
+     - high
+     - As in L3: during the ramp the copies are diodes, as before the change, and the loops take over at
+       the last step with a correction of a few percent.
+     - rows pop, pop_wake, pop_standby and wake_cycles
+   * - L5
+     - The W 2 L 4 legs on the W 10 L 4 diode give 1.68 to 1.84 uA each (narrow-width effect), and drift
+       1.5% against the PMOS legs from -20 to 85 C.
+     - low
+     - None beyond stating it beside the legs. The calibration takes up the offset, and the drift is inside
+       the held current's rows.
+     - row iq_hold_change
+   * - L6
+     - The change's figures were nominal, at code 10 and one start-up.
+     - medium
+     - The rows run at every corner with five samples in CI.
+     - rows iq_hold, iq_hold_change, iq_supply_change, iq_cal, pop and the mode rows

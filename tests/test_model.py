@@ -402,8 +402,10 @@ def test_driver_deck_holds_the_array_currents_in_place_of_their_include():
 
 def test_array_current_has_a_term_for_every_pin_of_its_side():
     lines = decks.currents().splitlines()
-    assert "let replica_p = i(v.xdut.vam_rp) + i(v.xdut.vam_fp)" in lines
-    assert "let replica_n = i(v.xdut.vam_rn) + i(v.xdut.vam_fn)" in lines
+    assert ("let replica_p = i(v.xdut.vam_rp) + i(v.xdut.vam_fp) + i(v.xdut.vam_rpd) + i(v.xdut.vam_fpd)"
+            in lines)
+    assert ("let replica_n = i(v.xdut.vam_rn) + i(v.xdut.vam_fn) + i(v.xdut.vam_rnd) + i(v.xdut.vam_fnd)"
+            in lines)
     assert "let array_p = supply_p - sense_p - replica_p" in lines
     assert "let supply_n = i(v.xdut.vam_vsso)" in lines
     assert "let sense_n = i(v.xdut.vam_sn)" in lines

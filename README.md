@@ -6,8 +6,12 @@ gain -1 around an on-chip pair of 10 kohm poly resistors. A folded-cascode OTA w
 common-source PMOS and NMOS output arrays through a floating class-AB pair, with Miller compensation from the
 output.
 
-The quiescent current of the output arrays is set by replica stacks, so it holds against supply changes.
-Mismatch between the replica and the arrays still moves it, so on its first wake after reset the driver
+The quiescent current of the output arrays is set by replica stacks, one array unit and one floating-pair
+copy a side. Each copy sees the drain voltage of the device it copies: loops in sukha_dac hold the output
+copies' drains at vcm, where out sits, and the floating copies' drains at the other stack's gate node, where
+the pair's drains sit. So the current holds when the supply or the die temperature moves after calibration.
+While the DAC ramps up at a wake the copies are plain diodes, and the loops take over at the ramp's last step.
+Mismatch between the replica and the arrays still moves the current, so on its first wake after reset the driver
 measures it with 1:100 sense units in both arrays, compares their mean with the 10 uA reference, and trims
 the replica current with a 5-bit successive-approximation search. The sense units and the replica units
 share their array's supply pin and well, so a drop in the board's array supply path moves all three alike.
@@ -31,12 +35,14 @@ calibrates, and later wakes only settle. Sleep, and a reset during operation, ru
                       | cascode  |----->| sense, floating pair|
                       +----------+      | and replica         |
                          holds -------->+--+------+-------+---+
-  iref --> sukha_bias --+   sukha_sby      rp, fp | rn, fn|   | sp, sn
+  iref --> sukha_bias --+   sukha_sby      rp-fpd | rn-fnd|   | sp, sn
                         |   ^ rel  | live         |       |   +--> sukha_icmp --> cmp --+
                         +--> sukha_dac <----------+-------+                              |
                              ^ t[4:0], ramp[3:0] (vdd)                                    v
                              +--- sukha_lvl x10 <--- trim, ramp, unmute --- sukha_cal <-- clk, rst_n, en
 ```
+
+rp-fpd stands for the P replica's pins rp, fp, rpd and fpd, and rn-fnd for rn, fn, rnd and fnd.
 
 ## Results
 
