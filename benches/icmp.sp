@@ -50,6 +50,8 @@ meas tran decision find v(cmp) at=2.5u
 meas tran supply find v(dvdd) at=2.5u
 let decided = decision gt supply / 2
 set low_decides = "$&decided"
+let low_end_pct = 100 * abs(decision) / supply
+set low_end_pct = "$&low_end_pct"
 alterparam above = $high
 alterparam below = $high
 reset
@@ -58,9 +60,11 @@ meas tran decision find v(cmp) at=2.5u
 meas tran supply find v(dvdd) at=2.5u
 let decided = decision gt supply / 2
 set high_decides = "$&decided"
+let high_end_pct = 100 * decision / supply
+set high_end_pct = "$&high_end_pct"
 
-* Bisection to below 1 nA, which needs the ends to decide low and high as designed. Otherwise the
-* figures are not printed, so the row fails.
+* Bisection to below 1 nA, which needs the ends to decide low and high as designed. Otherwise the level
+* is the worst of the two ends, where the latch decided the wrong way, and no threshold is printed.
 if $low_decides eq 0 and $high_decides eq 1
   repeat 12
     let middle = ($low + $high) / 2
@@ -101,6 +105,8 @@ if $low_decides eq 0 and $high_decides eq 1
   print threshold_ua cmp_high_pct cmp_low_pct level_pct
 else
   echo "icmp: the latch decides $low_decides at 9 uA and $high_decides at 11.5 uA a side, so no threshold lies between"
+  let level_pct = min($high_end_pct, 100 - $low_end_pct)
+  print level_pct
 end
 .endc
 .end

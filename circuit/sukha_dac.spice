@@ -33,19 +33,10 @@ xfixed_ref fixed_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=4 ad=3.5 as=3.
 * wide and long, weak inversion for a low vsd,sat and little dibl
 xfixed_diode_p fixed_p fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
 
-* Fixed currents of the four copies, each in four legs of a quarter, leg k on with u_k, so the ramp
+* Fixed currents of the floating copies, each in four legs of a quarter, leg k on with u_k, so the ramp
 * raises the replica currents in steps. Switches sit on the drain side, away from vbn and fixed_p.
 * The sinks mirror vbn straight: their drains sit at rn or vcm, near the diode's own vds. The W 2 legs
 * read the narrow-width effect and give 6.7 to 7.4 uA over the corners; the calibration takes that up.
-* output copy sink from rpd, 7 uA
-xbase_sink0 base_sink_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xbase_sink_switch0 rpd u0 base_sink_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xbase_sink1 base_sink_leg1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xbase_sink_switch1 rpd u1 base_sink_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xbase_sink2 base_sink_leg2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xbase_sink_switch2 rpd u2 base_sink_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xbase_sink3 base_sink_leg3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xbase_sink_switch3 rpd u3 base_sink_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * floating copy sink from fpd, 7 uA
 xfixed_sink0 sink_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xfixed_sink_switch0 fpd u0 sink_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -55,15 +46,6 @@ xfixed_sink2 sink_leg2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=
 xfixed_sink_switch2 fpd u2 sink_leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfixed_sink3 sink_leg3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xfixed_sink_switch3 fpd u3 sink_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* output copy source into rnd, 7 uA
-xbase_source0 base_source_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xbase_source_switch0 base_source_leg0 ub0 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xbase_source1 base_source_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xbase_source_switch1 base_source_leg1 ub1 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xbase_source2 base_source_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xbase_source_switch2 base_source_leg2 ub2 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xbase_source3 base_source_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-xbase_source_switch3 base_source_leg3 ub3 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * floating copy source into fnd, 7 uA
 xfixed_source0 source_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xfixed_source_switch0 source_leg0 ub0 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -73,11 +55,23 @@ xfixed_source2 source_leg2 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 xfixed_source_switch2 source_leg2 ub2 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfixed_source3 source_leg3 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xfixed_source_switch3 source_leg3 ub3 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* feed of Mfpr's current into rp and drain of Mfnr's from rn, 7 uA each, on with the loops at the last
-* ramp step; while the copies are diodes they would take the copy's current from the output copy
+* The output copies' own 7 uA (sunk from rpd, sourced into rnd), the feed of Mfpr's current into rp and
+* the drain of Mfnr's from rn come on with the loops at the ramp's last step. Before it the copies are
+* diodes, and the floating copies' ramped currents pass through the output copies as they always did.
+* four units as in the floating copy's legs, so the current matches theirs across u3
+xbase_sink0 base_sink_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbase_sink1 base_sink_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbase_sink2 base_sink_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbase_sink3 base_sink_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xbase_sink_switch rpd u3 base_sink_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xbase_source base_source_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+xbase_source_switch base_source_leg ub3 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xfeed feed_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
 xfeed_switch feed_leg ub3 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-xdrain drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrain0 drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xdrain1 drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xdrain2 drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xdrain3 drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xdrain_switch rn u3 drain_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * ramp inverters for the pmos switches
@@ -148,7 +142,11 @@ xfp_up fp fp_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfp_down fp fp_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 * 4 pF, 20 kohm, against the 6 pF of the MOS capacitor on fp
 xfp_miller fp fp_zero sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xfp_null fp_zero fpd vss sky130_fd_pr__res_high_po w=0.35 l=20
+xfp_null fp_zero fp_plate vss sky130_fd_pr__res_high_po w=0.35 l=20
+* While Mfpr is a diode the capacitor's far plate waits at rn, where fpd will be, so that the step of fpd at
+* u3 does not kick fp through it
+xfp_plate_loop fp_plate u3 fpd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xfp_plate_wait fp_plate ub3 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * fn: holds fnd at rp, the same turned to rail to rail
 * 1.75 uA
@@ -164,7 +162,10 @@ xfn_down fn fn_down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 
 xfn_up fn fn_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 * 4 pF, 20 kohm, against the 6 pF of the MOS capacitor on fn
 xfn_miller fn fn_zero sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xfn_null fn_zero fnd vss sky130_fd_pr__res_high_po w=0.35 l=20
+xfn_null fn_zero fn_plate vss sky130_fd_pr__res_high_po w=0.35 l=20
+* the same, waiting at rp
+xfn_plate_loop fn_plate ub3 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xfn_plate_wait fn_plate u3 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * trim bias
 * Every trim device is the same 2/8 unit. Binary widths of one device missed

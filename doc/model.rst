@@ -16,9 +16,11 @@ replica's output copy at any code is then
 
     I_r(code) = I_r(0) + sum of b_k w_k
 
-The translinear loop holds each array at the gate voltage of its output copy, so the array carries
+The translinear loop holds each array at the gate voltage of its output copy, and the drain loops hold
+each copy at its original's drain voltage, so the array carries
 ``gain x I_r``, and its sense unit carries the array current over the sense ratio. Both come from a deck of
-the output stage at code 0 with extra trim currents sunk from rp and sourced into rn, at five copy currents
+the output stage at code 0 with extra trim currents sunk from rpd and sourced into rnd (the output copies'
+drains, where the DAC's own trim currents go), at five copy currents
 from about 6.6 to 17.6 uA, with the input muted as during the search and again unmuted. The sense
 units are loaded by the comparator as in the driver, and gp and gn are driven by the amplifier in its own
 loop. Between the measured points both are taken as straight lines.
