@@ -23,7 +23,7 @@ vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd})
 .save i(v.xdut.vam_vddo) i(v.xdut.vam_vsso) i(v.xdut.vam_sp) i(v.xdut.vam_sn)
 .save i(v.xdut.vam_rp) i(v.xdut.vam_fp) i(v.xdut.vam_rn) i(v.xdut.vam_fn)
 .save i(v.xdut.vam_rpd) i(v.xdut.vam_fpd) i(v.xdut.vam_rnd) i(v.xdut.vam_fnd)
-.tran 10n 55u
+.tran 20n 55u 0 20n
 
 .control
 set wr_singlescale

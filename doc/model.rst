@@ -228,12 +228,14 @@ The model and the driver agree this closely because at a given code both rest on
 same draws, and the decks differ only in what they leave out: the search's clock and logic, the supply ramp
 and the transient itself. What the row checks is that the model's comparator, DAC and stage relations pick the
 driver's code. A wrong sense ratio or threshold moves the model's current by its own size, and a wrong
-translinear gain moves its code by three or four, which model_code refuses, as the unit tests show. The
-planted fault latch_inputs_swapped turns the latch's decisions round, so the model's comparator takes the
-opposite polarity and its search runs to code 31, as the driver's does. The row iq_model holds the model's own
-current to 0.85 to 1.15 mA. It is taken from a second command bench, model_cal, which runs the block decks
-alone (``python -m model.bench --blocks``) at the corners, so that the fault's run costs three short runs.
-Under the fault it failed with 1.484 to 1.763 mA in the fault run of the same sign-off.
+translinear gain moves its code by three or four, which model_code refuses, as the unit tests show. The row
+iq_model holds the model's own current to 0.85 to 1.15 mA, from the model bench's runs at the corners. The
+block decks and the model's calibration can also be run alone, without the whole driver
+(``python -m model.bench --blocks``, at a corner), which takes about a third of the time.
+
+The planted fault latch_inputs_swapped, which turns the latch's decisions round, is caught by the
+comparator's own bench: the latch then decides high at 9 uA and low at 11.5 uA a side, no threshold lies
+between, and the bench prints the level at those ends, near 0%.
 
 THD against level and frequency
 -------------------------------

@@ -114,7 +114,7 @@ doc/model.rst, and the datasheet in doc/datasheet.rst.
 
 ## Benches
 
-Most benches are plain ngspice decks. sn_loop, model and model_cal are Python commands that write and simulate their
+Most benches are plain ngspice decks. sn_loop and model are Python commands that write and simulate their
 own decks on the netlists that signoff hands them. signoff runs them at the corners of the specification:
 tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 85 C,
 low), with the rows that the specification sets on mismatch and supply. rtl and flow run once, with no
@@ -137,7 +137,6 @@ since the logic's outputs can't rise above its own supply while it ramps (benche
 | array (signoff/sukha_out.toml) | the extracted sukha_out in the core with every other block from its schematic, operating point in operation (released, ramp at its top step, unmuted) at the nominal code and zero input | p_ratio_pct, n_ratio_pct, p_ratio_err_pct, n_ratio_err_pct, p_array_ma, n_array_ma, sp_out_mv, sn_out_mv, out_mv |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
 | model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, the whole driver's calibration with the logic in the loop as the startup bench runs it, and operating points at the code it found with the supply and temperature moved; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, code_distance, iq_held_ma, iq_hold_ma, iq_hold_change_pct, iq_supply_change_pct, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
-| model_cal | the model's block decks alone and its own calibration from them, at the corners, for the row iq_model and its fault | threshold_ua, polarity, gain_p, gain_n, code_model, iq_model_ma |
 | flow | sukha_cal through the OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | slack_ns, violations |
 
 The load returns to a stiff mid-supply source that ramps with vdd, through 0.1 ohm. vcm is fed from the same
