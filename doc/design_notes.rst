@@ -452,8 +452,42 @@ Diodes until the last step
   and the model bench's held current changed by 1.74% (ss_cold), 0.54% (tt) and 0.54% (ff_hot) to the far
   end of the ranges, and by 1.24%, 0.34% and 0.01% from 3.0 to 3.6 V.
 
+What the diodes carried
+  In that version the output copies' own 7 uA ran in ramp legs while the copies were diodes, so through
+  the ramp Mpr carried its own legs, the trim and Mfpr's current, 17 uA at code 10 against 10 uA once the
+  loops took over. The whole run of `.ci/run` on commit 6b3f091 then missed pop at ff_hot, 3.6 V, sample 2
+  (10.44 mV) and pop_wake at ff_hot (10.99 mV). The output copies' own currents, the feed into rp and the
+  drain from rn now come on with u3 alone, so each diode carries what the replica always carried, and the
+  current through Mpr is the same on either side of u3.
+
+The Miller capacitors' charge at u3
+  At u3 fpd moved from fp, where the diode held it, to rn, about 0.75 V at ff, 85 C, and took the far plate
+  of fp's 4 pF Miller capacitor with it. fp, with its 6 pF MOS capacitor, jumped by about 0.3 V before its
+  loop pulled it back, and the power-up pop at ff_hot was 10.7 mV (`signoff sim`, --samples 0). While the
+  copy is a diode the far plate now waits at rn through a switch (fn's at rp), so the capacitor already
+  holds its loop-mode charge. The same run then gave 1.16 mV, 1.63 mV at ss_cold and 0.98 mV at tt, and the
+  modes bench at ff_hot 0.79 mV at wake and 5.0 mV at sleep and at a reset.
+
 Headroom
   Operating points at codes 10 and 31, ss at -20 C, tt and ff at 85 C, each at 3.0 and 3.6 V, leave every
   loop device at least 0.14 V of VDS over VDSAT (the rn tail at ss, 3.0 V, after its pair was widened from
   W 8 to W 20). rpd sits within 17 mV of vcm and rnd 32 to 38 mV above it, fpd within 2.4 mV of rn and fnd
   within 1.9 mV of rp.
+
+CI time
+-------
+
+With the drain loops, the held current's operating points, the comparator bench at samples and the
+re-mute bench, the whole run of `.ci/run` on commit 6b3f091 took 39 min 33 s on 8 cores (272 CPU-minutes),
+against 27 min 14 s before. The model bench's run at ss_cold also ran past its 10 minutes. Four changes
+took the time back without moving a limit:
+
+- The row iq_model reads the model bench's own corner runs, so the separate model_cal bench is gone, and
+  the planted latch fault is caught by the comparator's bench in seconds. With the latch the wrong way
+  round the latch decides high at 9 uA and low at 11.5 uA a side, and the bench prints the level at those
+  ends (about 0% against at least 90%) where before it printed nothing.
+- The comparator bench takes three samples a corner, and the model's comparator search eight steps
+  (18 nA, under 0.1% of the threshold).
+- The calibration transients (startup and cal_input) take 20 ns steps, as drive, standby and modes did.
+  At tt the startup deck gave the same current to 0.001% and the same pop to 0.02%, 97 s against 116 s.
+- The model bench may run for 15 minutes.
