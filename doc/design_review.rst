@@ -603,8 +603,10 @@ theirs. The fix column describes the circuit as built.
      - Every ramp step started a large-signal slew from the rails, fp and fn arrived 1.5 us apart and the
        current overshot 11 to 21%.
      - high
-     - As in L3: during the ramp the copies are diodes, as before the change, and the loops take over at
-       the last step with a correction of a few percent.
+     - As in L3: during the ramp the copies are diodes carrying what they carried before the change (the
+       output copies' own currents come on at u3), and the loops take over at the last step with a
+       correction of a few percent. While a copy is a diode, its loop's Miller capacitor waits at the
+       voltage its drain will take, so the step of the drain at u3 does not kick the gate through it.
      - rows pop, pop_wake, pop_standby and wake_cycles
    * - L5
      - The W 2 L 4 legs on the W 10 L 4 diode give 1.68 to 1.84 uA each (narrow-width effect), and drift
