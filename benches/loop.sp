@@ -153,6 +153,22 @@ foreach path 1 1m
   set iq_trim_$path = "$&iq_trim_ma"
   set code_trim_$path = "$&code_trim"
 end
+* The drop's own shift of the calibrated current, free of the code steps. The search holds the sense
+* current at the reference, so the calibrated current moves with the array's current over its sense
+* current. The two searches above can land a code apart when the current sits on a code's edge, which
+* says nothing of the drop.
+let ratio_plain = (($array_p) + ($array_n)) / (i(vam_sp) + i(vam_sn))
+set ratio_plain = "$&ratio_plain"
+alterparam rsupply=1
+reset
+op
+let ratio_drop = (($array_p) + ($array_n)) / (i(vam_sp) + i(vam_sn))
+let shift = 100 * abs(ratio_drop / $ratio_plain - 1)
+set supply_shift = "$&shift"
+alterparam rsupply=1m
+reset
+op
+
 let iq_code0_ma = $iq_code_0
 let iq_code10_ma = $iq_code_10
 let iq_code31_ma = $iq_code_31
@@ -160,7 +176,7 @@ let iq_trim_ma = $iq_trim_1m
 let code_trim = $code_trim_1m
 let iq_trim_supply_ma = $iq_trim_1
 let code_trim_supply = $code_trim_1
-let supply_shift_pct = 100 * abs(iq_trim_supply_ma / iq_trim_ma - 1)
+let supply_shift_pct = $supply_shift
 let vos_mv = (v(out) - v(vmid)) * 1e3
 print iq_code0_ma iq_code10_ma iq_code31_ma
 print iq_trim_ma code_trim iq_trim_supply_ma code_trim_supply supply_shift_pct vos_mv

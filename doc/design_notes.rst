@@ -486,8 +486,21 @@ took the time back without moving a limit:
   the planted latch fault is caught by the comparator's bench in seconds. With the latch the wrong way
   round the latch decides high at 9 uA and low at 11.5 uA a side, and the bench prints the level at those
   ends (about 0% against at least 90%) where before it printed nothing.
-- The comparator bench takes three samples a corner, and the model's comparator search eight steps
-  (18 nA, under 0.1% of the threshold).
+- The comparator bench takes three samples a corner. An eight-step comparator search in the model was
+  tried too (18 nA, under 0.1% of the threshold), but in the run of `.ci/run` on commit 4280413 it put
+  the model a code from the driver at ss_cold sample 1 (2.58% apart, against 0.003% at most with ten
+  steps), so the search keeps its ten steps.
 - The calibration transients (startup and cal_input) take 20 ns steps, as drive, standby and modes did.
   At tt the startup deck gave the same current to 0.001% and the same pop to 0.02%, 97 s against 116 s.
 - The model bench may run for 15 minutes.
+
+A code's edge in the supply-path row
+  The row supply_path took the change of the calibrated current between two transistor searches, one
+  with 1 ohm in each array supply path and one without. In the run of `.ci/run` on commit 4280413 the
+  ff_hot search landed on code 10 without the drop and on code 9 with it, and the row read 2.88%. Code 10
+  gave 1.0149 mA against a threshold near 1.015 mA, so the comparator decided within about 0.01% of its
+  threshold, and any shift at all would have turned that bit. The figure is now the drop's own shift of the
+  calibrated current: the search holds the sense current at the reference, so the calibrated current moves
+  with the arrays' current over their sense current, taken at the code the search found, with and without
+  the drop. The same ff_hot run then read 0.00011%. The two searches' codes and currents are still
+  printed.

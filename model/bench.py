@@ -101,7 +101,7 @@ class Found:
 FIXED_SENSE_A = 9e-6
 CROSSING_LOW_A = 9.5e-6
 CROSSING_HIGH_A = 14e-6
-CROSSING_STEPS = 8
+CROSSING_STEPS = 10
 # extra trim currents for the output stage, reaching past both ends of the DAC's range
 STAGE_TRIMS_A = [-0.7e-6, 2.3e-6, 5.3e-6, 8.3e-6, 10.3e-6]
 NEAR_PASSES = 3
