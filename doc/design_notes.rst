@@ -487,9 +487,9 @@ took the time back without moving a limit:
   round the latch decides high at 9 uA and low at 11.5 uA a side, and the bench prints the level at those
   ends (about 0% against at least 90%) where before it printed nothing.
 - The comparator bench takes three samples a corner. An eight-step comparator search in the model was
-  tried too (18 nA, under 0.1% of the threshold), but in the run of `.ci/run` on commit 4280413 it put
-  the model a code from the driver at ss_cold sample 1 (2.58% apart, against 0.003% at most with ten
-  steps), so the search keeps its ten steps.
+  tried too (commit 4280413). The model then stood a code from the driver at ss_cold sample 1 (2.58%
+  apart), and the search went back to ten steps, but the run on commit e4753bc, with ten steps, gave the
+  same code and the same 2.58% there, so the step count was not the cause (see the next note).
 - The calibration transients (startup and cal_input) take 20 ns steps, as drive, standby and modes did.
   At tt the startup deck gave the same current to 0.001% and the same pop to 0.02%, 97 s against 116 s.
 - The model bench may run for 15 minutes.
@@ -504,3 +504,12 @@ A code's edge in the supply-path row
   with the arrays' current over their sense current, taken at the code the search found, with and without
   the drop. The same ff_hot run then read 0.00011%. The two searches' codes and currents are still
   printed.
+
+A code apart at ss_cold sample 1
+  In the runs of `.ci/run` on commits 4280413 and e4753bc the driver's own search ended at code 15
+  (0.965 mA) at ss_cold sample 1, where the model's block decks chose 16 (0.990 mA), with a threshold of
+  20.35 uA. Before the diodes were kept through the ramp (commit 6b3f091) both chose 16 there, 0.0004%
+  apart. The rows model_iq (2.58% against 5%) and model_code (one code against one) are met. The likely
+  cause, not yet shown, is settling: each trial of the search latches half a clock after its bit is set,
+  and with the drain loops in charge fp must follow rp through the fp loop, which the step tests show
+  settling in about 0.5 to 1 us, where the diode followed at once. The run left it there.
