@@ -146,7 +146,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the run of ``signoff run signoff/sukha.toml`` and ``signoff run
-signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit d4f7c0e on 2026-12-25, except
+signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit e4753bc on 2026-12-25, except
 the two THD rows marked as older. Both ended SIGNOFF PASS. The corners are tt (3.3 V, 27 C), ss_cold (ss,
 3.0 V, -20 C, passives high) and ff_hot (ff, 3.6 V, 85 C, passives low). Typical is tt. Where a row sets
 mismatch, the worst is over 5 fixed seeds at both supplies of every corner. "Extracted core" means
@@ -165,31 +165,43 @@ is 32 ohm || 100 pF unless stated.
    * - Quiescent current after calibration
      - zero input, mean of both arrays
      - 0.999 mA
-     - 0.940 to 1.037 mA
+     - 0.934 to 1.041 mA
      - 0.85 to 1.15 mA
+     - extracted core
+   * - Held current
+     - code held after calibration, at the far end of the supply and temperature ranges
+     - 0.993 mA
+     - 0.926 to 1.051 mA
+     - 0.85 to 1.15 mA
+     - extracted core
+   * - Held current's change
+     - from the calibrated value to that end; from 3.0 to 3.6 V at the corner's temperature
+     - 0.61%; 0.35%
+     - 3.72%; 1.32%
+     - at most 5%; at most 2%
      - extracted core
    * - Calibration time
      - from the start of a 10 us supply ramp to a settled current
      - 32.5 cycles
-     - 32.8 cycles
+     - 32.9 cycles
      - 40 cycles
      - extracted core
    * - Phase margin
      - calibrated, 32 ohm || 100 pF
-     - 86.9 deg
-     - 85.6 deg
+     - 87.0 deg
+     - 85.7 deg
      - at least 50 deg
      - extracted core
    * - Phase margin
      - calibrated, 10 kohm || 100 pF
      - 71.4 deg
-     - 64.3 deg
+     - 64.7 deg
      - at least 50 deg
      - extracted core
    * - Phase margin while muted
      - 32 ohm and 10 kohm, each || 100 pF
-     - 79.5, 65.3 deg
-     - 75.1, 58.0 deg
+     - 79.6, 65.3 deg
+     - 75.2, 58.4 deg
      - at least 50 deg
      - extracted core
    * - Unity-gain frequency
@@ -201,7 +213,7 @@ is 32 ohm || 100 pF unless stated.
    * - Loop gain at 3 kHz
      - calibrated
      - 59.6 dB
-     - 56.4 dB
+     - 56.7 dB
      - at least 55 dB
      - extracted core
    * - THD at 1 kHz
@@ -230,13 +242,13 @@ is 32 ohm || 100 pF unless stated.
      - extracted core
    * - Idle supply current
      - calibrated, tt
-     - 1.36 mA
+     - 1.39 mA
      -
      - at most 3 mA
      - extracted core
    * - Tracking of a 1.6 Vpp output
      - 10 kHz sine, largest error over a period
-     - 0.39%
+     - 0.40%
      - 0.44%
      - at most 2%
      - extracted core
@@ -248,32 +260,32 @@ is 32 ohm || 100 pF unless stated.
      - extracted core
    * - Power-up pop
      - en high, largest abs(out - vmid) from the ramp to 20 us after done
-     - 3.61 mV
-     - 8.68 mV
+     - 0.98 mV
+     - 3.65 mV
      - at most 10 mV
      - extracted core
    * - Power-up pop into a line
      - en low, 10 kohm || 100 pF
-     - 5.88 mV
-     - 9.54 mV
+     - 5.89 mV
+     - 9.53 mV
      - at most 10 mV
      - extracted core
    * - Wake pop
      - calibrated, largest abs(out - vmid) over 20 us from en rising
-     - 3.65 mV
-     - 4.14 mV
+     - 2.11 mV
+     - 3.87 mV
      - at most 10 mV
      - extracted core, no mismatch
    * - Sleep pop
      - over 20 us from en falling
-     - 1.57 mV
-     - 2.09 mV
+     - 3.41 mV
+     - 5.01 mV
      - at most 10 mV
      - extracted core, no mismatch
    * - Reset pop
      - in operation, over 20 us from rst_n falling
-     - 1.56 mV
-     - 2.07 mV
+     - 3.38 mV
+     - 5.04 mV
      - at most 10 mV
      - extracted core, no mismatch
    * - Wake time
@@ -284,7 +296,7 @@ is 32 ohm || 100 pF unless stated.
      - extracted core, no mismatch
    * - Standby supply current
      - vdd, vddo and dvdd, clock running, iref's 10 uA included, logic not included
-     - 10.47 uA
+     - 10.51 uA
      - 10.61 uA (ff_hot)
      - at most 20 uA at tt
      - extracted core
@@ -296,14 +308,14 @@ is 32 ohm || 100 pF unless stated.
      - extracted core
    * - Model against transistors, calibrated current
      - model from its block decks, against the whole driver's calibration, 5 samples at every corner
-     - 0.0044%
-     - 2.86% (codes 10 and 11)
+     - 0.0005%
+     - 2.58% (codes 16 and 15)
      - at most 5%
      - model
    * - Sense ratio error
      - array over 100 times its sense unit, quiescent point, sukha_out in the driver
-     - -0.11% (P), 0.004% (N)
-     - -0.75% (P, ff_hot)
+     - -0.16% (P), 0.004% (N)
+     - -0.86% (P, ff_hot)
      - at most 1%
      - extracted core, no mismatch
    * - Comparator level
@@ -325,8 +337,8 @@ is 32 ohm || 100 pF unless stated.
      - 0
      - OpenROAD, sky130hd
 
-The drawn output core is 22306 um2, with 4018 fF of extracted wiring. It has no DRC error in KLayout's and
-Magic's decks and matches its schematic in LVS (212 devices, 12 ports). The logic, sukha_cal, was placed and
+The drawn output core is 22306 um2, with 4042 fF of extracted wiring. It has no DRC error in KLayout's and
+Magic's decks and matches its schematic in LVS (212 devices, 16 ports). The logic, sukha_cal, was placed and
 routed on a 65 x 65 um die of sky130_fd_sc_hd cells. Its worst slack is hold at the fast corner. Setup has
 more than 27 ns of slack at a 1000 ns period.
 

@@ -154,8 +154,8 @@ Results
 -------
 
 The figures below are those that the model bench printed in the run of ``signoff run
-signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit d4f7c0e on 2026-12-25, with the
-standby block and the DAC's ramp legs in the driver. Gain and ratio are given at the copy current of the
+signoff/sukha.toml`` that ``.ci/run`` made in a clean clone of commit e4753bc on 2026-12-25, with the
+standby block, the DAC's ramp legs and the replica's drain loops in the driver. Gain and ratio are given at the copy current of the
 model's code. Rin and Rf include the input break and its twin, which the model's feedback deck measures.
 
 .. list-table::
@@ -166,37 +166,37 @@ model's code. Rin and Rf include the input break and its twin, which the model's
      - ss_cold
      - ff_hot
    * - Comparator reference, latched (sum of sense currents)
-     - 20.267 uA
-     - 20.309 uA
-     - 20.257 uA
+     - 20.330 uA
+     - 20.171 uA
+     - 20.709 uA
    * - N mirror gain of the comparator
-     - 0.994
-     - 0.998
-     - 0.994
+     - 1.000
+     - 0.987
+     - 1.044
    * - Translinear gain, P and N (array over output copy)
-     - 100.1, 102.6
-     - 93.4, 94.8
-     - 105.2, 108.7
+     - 95.6, 97.2
+     - 94.0, 93.4
+     - 96.0, 99.9
    * - Sense ratio, P and N
      - 99.86, 100.00
-     - 100.71, 100.01
-     - 99.12, 100.01
+     - 100.72, 100.01
+     - 99.11, 100.01
    * - Code, model and driver's calibration
+     - 11, 11
+     - 14, 14
      - 9, 9
-     - 13, 13
-     - 6, 6
    * - Calibrated current, model and driver
-     - 0.9986, 0.9987 mA
-     - 1.0038, 1.0038 mA
-     - 0.9863, 0.9863 mA
+     - 0.9986, 0.9986 mA
+     - 1.0175, 1.0175 mA
+     - 0.9853, 0.9853 mA
    * - iq_error_pct (row model_iq, at most 5%)
-     - 0.0044%
-     - 0.0034%
-     - 0.0034%
+     - 0.0005%
+     - 0.0014%
+     - 0.00003%
    * - Loop gain at 2, 3 and 5 kHz
      - 62.9, 59.6, 55.3 dB
      - 64.1, 60.6, 56.3 dB
-     - 58.2, 56.4, 53.2 dB
+     - 58.3, 56.4, 53.2 dB
    * - Third and fifth harmonics, 1.6 Vpp at 1 kHz
      - -88.0, -90.7 dB
      - -89.0, -91.4 dB
@@ -214,15 +214,12 @@ model's code. Rin and Rf include the input break and its twin, which the model's
      - 5.33, 5.34 uVrms
      - 6.15, 6.15 uVrms
 
-The same run held the agreement at five mismatch samples at each corner. Over the 15 samples the
-comparator's reference ran from 19.93 to 20.46 uA and the P sense ratio from 96.1 to 110.4, the spread
-that the sense units' matching gives. The untrimmed parts then needed codes 5 to 15, and the calibrated
-currents ran from 0.940 to 1.036 mA. At 14 samples the model chose the driver's own code and stayed within
-0.008% of it. At tt, sample 1, the driver chose code 11 (1.003 mA) and the model code 10 (0.974 mA), 2.86%
-apart. That part's current at code 11 lies close to its comparator's threshold, where the driver's latch,
-deciding on the transient with its clock and logic running, and the model's strobed trials can fall on
-either side, but the case was not examined further. Before the modes went in, on the
-tree of commit 49a2b8a, the same row read at most 0.011% with the codes equal at every sample.
+The same run held the agreement at five mismatch samples at each corner. At 14 of the 15 samples the
+model chose the driver's own code and stayed within 0.003% of its current. At ss_cold, sample 1, the driver
+chose code 15 (0.965 mA) and the model code 16 (0.990 mA), 2.58% apart. Before the drain loops went in
+(commit 6b3f091's run) both chose 16 there. The design note on that sample gives the likely cause, the
+settling of the drain loops within a trial of the search, which was not shown. The held current's figures
+(iq_hold, iq_hold_change and iq_supply_change) of that run are in the README.
 
 The model and the driver agree this closely because at a given code both rest on the same devices with the
 same draws, and the decks differ only in what they leave out: the search's clock and logic, the supply ramp

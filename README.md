@@ -47,23 +47,23 @@ rp-fpd stands for the P replica's pins rp, fp, rpd and fpd, and rn-fnd for rn, f
 ## Results
 
 The figures below come from the runs of `signoff run signoff/sukha.toml` and `signoff run
-signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit d4f7c0e on 2026-12-25, in 27 min 14 s
-on 8 cores. Both ended SIGNOFF PASS, the first with all 33 rows met and nothing pending. "Extracted core"
+signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit e4753bc on 2026-12-25, in 27 min 11 s
+on 8 cores. Both ended SIGNOFF PASS, the first with all 37 rows met and nothing pending. "Extracted core"
 means that sukha_out was simulated from its extracted layout (capacitance only) and every other block from
 its schematic. Worst is the worst value over the corners, supplies and mismatch samples that the row sets.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 0.940 mA (greatest 1.037) | tt, 3.0 V, sample 3 | met, extracted core |
-| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 85.6 deg | ff_hot | met, extracted core |
-| cal_time, calibration time | at most 40 cycles | 32.76 cycles | ff_hot, 3.6 V, sample 4 | met, extracted core |
+| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 0.934 mA (greatest 1.041) | ss_cold, 3.6 V, sample 2 | met, extracted core |
+| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 85.7 deg | ff_hot | met, extracted core |
+| cal_time, calibration time | at most 40 cycles | 32.89 cycles | ff_hot, 3.0 V, sample 2 | met, extracted core |
 | thd, THD at 1 kHz, 1.6 Vpp into 32 ohm (model) | at most -60 dB | -82.5 dB | ff_hot | met, model on the extracted core |
 | thd_stretch (model) | at most -70 dB | -82.5 dB | ff_hot | met (stretch) |
 | noise, input-referred, 20 Hz to 20 kHz | at most 12 uVrms | 6.15 uVrms | ff_hot | met, extracted core |
-| idle, supply current at typical | at most 3 mA | 1.36 mA | tt | met, extracted core |
-| model_iq, model against the whole driver's calibration, 5 samples at every corner | at most 5% | 2.86% | tt, sample 1 (codes 10 and 11) | met, model and extracted core |
+| idle, supply current at typical | at most 3 mA | 1.39 mA | tt | met, extracted core |
+| model_iq, model against the whole driver's calibration, 5 samples at every corner | at most 5% | 2.58% | ss_cold, sample 1 (codes 16 and 15) | met, model and extracted core |
 | offset, output offset untrimmed | reported | -2.65 to -0.40 mV | every corner, 30 samples | reported, extracted core |
-| drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.39% | tt | met, extracted core |
+| drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.40% | tt | met, extracted core |
 | drive, the same at every corner | at most 2% | 0.44% | ff_hot | met, extracted core |
 | logic_bench, failed checks (Icarus) | 0 | 0 | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | met |
@@ -75,39 +75,42 @@ transition, and each has a stretch row of 1 mV beside it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| pop, power-up with en high, from the start of the ramp to 20 us after done, 32 ohm | at most 10 mV | 8.68 mV (least 3.44) | ss_cold, 3.6 V, sample 4 | met, extracted core |
-| pop_wake, wake of a calibrated driver, 32 ohm | at most 10 mV | 4.14 mV | ff_hot | met, extracted core |
-| pop_sleep, sleep from operation, 32 ohm | at most 10 mV | 2.09 mV | ss_cold | met, extracted core |
-| pop_reset, reset during operation, 32 ohm | at most 10 mV | 2.07 mV | ss_cold | met, extracted core |
-| pop_standby, power-up with en low into 10 kohm \|\| 100 pF | at most 10 mV | 9.54 mV | ss_cold | met, extracted core |
-| pop stretch rows | at most 1 mV | 2.07 to 9.54 mV | | missed (stretch) |
+| pop, power-up with en high, from the start of the ramp to 20 us after done, 32 ohm | at most 10 mV | 3.65 mV (least 1.32) | tt, 3.0 V, sample 4 | met, extracted core |
+| pop_wake, wake of a calibrated driver, 32 ohm | at most 10 mV | 3.87 mV | ss_cold | met, extracted core |
+| pop_sleep, sleep from operation, 32 ohm | at most 10 mV | 5.01 mV | ff_hot | met, extracted core |
+| pop_reset, reset during operation, 32 ohm | at most 10 mV | 5.04 mV | ff_hot | met, extracted core |
+| pop_standby, power-up with en low into 10 kohm \|\| 100 pF | at most 10 mV | 9.53 mV | ss_cold | met, extracted core |
+| pop stretch rows | at most 1 mV | 3.65 to 9.53 mV | | missed (stretch) |
 | feedthrough, 0.8 V peak at 10 kHz at the input in standby, 32 ohm | at most 1 mV | 0.22 uV | ff_hot | met, extracted core |
 | feedthrough_line, the same into 10 kohm \|\| 100 pF | at most 1 mV | 0.055 mV | ff_hot | met, extracted core |
-| standby_ua, vdd, vddo and dvdd with the clock running, iref included | at most 20 uA at tt | 10.47 uA | tt | met, extracted core |
+| standby_ua, vdd, vddo and dvdd with the clock running, iref included | at most 20 uA at tt | 10.51 uA | tt | met, extracted core |
 | wake_cycles, en rising to both mute switches off | at most 12 cycles | 11.64 cycles | ss_cold | met, extracted core |
 
 The project's other rows, from the same runs:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| icmp, comparator level at 0.5% from the threshold | at least 90% of dvdd | 99.999% | ff_hot | met, schematic |
+| icmp, comparator level at 0.5% from the threshold the bench measures, 3 samples a corner | at least 90% of dvdd | 99.999% | ff_hot, sample 1 | met, schematic |
 | sn_loop_pm, margin of the loop holding sn at vcm | at least 45 deg | 66.4 deg | ff_hot | met, schematic |
-| iq_cal_input, current after a search with 100 mV at the input | 0.85 to 1.15 mA | 1.030 mA | ss_cold | met, extracted core |
-| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 64.3 deg | ff_hot | met, extracted core |
-| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 75.1 deg | ff_hot | met, extracted core |
-| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 58.0 deg | ff_hot | met, extracted core |
-| pm_vcm_bare, line load, vcm through 25 kohm with no capacitor | at least 50 deg | 58.8 deg | ff_hot | met, extracted core |
-| hold_track, hold capacitor from inn after calibration | at most 10 mV | 0.19 uV | ff_hot | met, extracted core |
-| supply_path, calibrated current with 1 ohm in each array supply path | at most 0.3% | 0.027% | ss_cold | met, extracted core |
-| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.4 dB | ff_hot | met, extracted core |
-| iq_model, the model's own calibrated current, from its block decks alone | 0.85 to 1.15 mA | 0.986 mA (greatest 1.004) | ff_hot | met, model on the extracted core |
-| p_ratio, n_ratio, array current over 100 sense currents, sukha_out in the driver | at most 1% | 0.75% (P) | ff_hot | met, extracted |
+| iq_cal_input, current after a search with 100 mV at the input | 0.85 to 1.15 mA | 1.018 mA | ss_cold | met, extracted core |
+| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 64.7 deg | ff_hot | met, extracted core |
+| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 75.2 deg | ff_hot | met, extracted core |
+| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 58.4 deg | ff_hot | met, extracted core |
+| pm_vcm_bare, line load, vcm through 25 kohm with no capacitor | at least 50 deg | 59.3 deg | ff_hot | met, extracted core |
+| hold_track, hold capacitor from inn as a re-mute in operation closes its switch | at most 10 mV | 0.49 mV | ff_hot | met, extracted core |
+| supply_path, shift of the calibrated current with 1 ohm in each array supply path | at most 0.3% | 0.00028% | ss_cold | met, extracted core |
+| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.7 dB | ff_hot | met, extracted core |
+| iq_hold, current with the calibrated code held at the far end of the supply and temperature ranges, 5 samples at every corner | 0.85 to 1.15 mA | 0.926 mA (greatest 1.051) | tt, sample 3 | met, extracted core |
+| iq_hold_change, its change from the calibrated value | at most 5% | 3.72% | ss_cold, sample 3 | met, extracted core |
+| iq_supply_change, change with the code held from 3.0 to 3.6 V at the corner's temperature | at most 2% | 1.32% | ss_cold, sample 4 | met, extracted core |
+| model_code, the model's code against the driver's, 5 samples at every corner | at most 1 code | 1 code | ss_cold, sample 1 | met, model and extracted core |
+| iq_model, the model's own calibrated current, from its block decks | 0.85 to 1.15 mA | 1.018 mA (least 0.985) | ss_cold | met, model on the extracted core |
+| p_ratio, n_ratio, array current over 100 sense currents, sukha_out in the driver | at most 1% | 0.86% (P) | ff_hot | met, extracted |
 
-The drawn sukha_out is 22306 um2 with 4018 fF of extracted wiring. It has no DRC error in KLayout's and
-Magic's decks and matches its schematic in LVS (212 devices, 12 ports). All five planted faults were caught:
-sn_miller_small by the row sn_loop_pm (8.8 deg), cal_settle_short by logic_bench (1115 failed checks),
-mode_reset_direct, which lets rst_n reset the mode logic at once, by logic_bench (205 failed checks),
-latch_inputs_swapped by iq_model (1.484 to 1.763 mA), and sense_drain_on_out by LVS.
+The drawn sukha_out is 22306 um2 with 4042 fF of extracted wiring. It has no DRC error in KLayout's and
+Magic's decks and matches its schematic in LVS (212 devices, 16 ports). All five planted faults were caught:
+sn_miller_small by the row sn_loop_pm, cal_settle_short and mode_reset_direct (which lets rst_n reset the
+mode logic at once) by logic_bench, latch_inputs_swapped by the row icmp, and sense_drain_on_out by LVS.
 
 The model, its checks against the transistors and its THD record against level and frequency are in
 doc/model.rst, and the datasheet in doc/datasheet.rst.
