@@ -508,8 +508,8 @@ A code's edge in the supply-path row
 A code apart at ss_cold sample 1
   In the runs of `.ci/run` on commits 4280413 and e4753bc the driver's own search ended at code 15
   (0.965 mA) at ss_cold sample 1, where the model's block decks chose 16 (0.990 mA), with a threshold of
-  20.35 uA. Before the diodes were kept through the ramp (commit 6b3f091) both chose 16 there, 0.0004%
-  apart. The rows model_iq (2.58% against 5%) and model_code (one code against one) are met. The likely
+  20.35 uA. In the run of commit 6b3f091, before the output copies' own currents moved to u3 and the
+  Miller capacitors' far plates got their switches, both chose 16 there, 0.0004% apart. The rows model_iq (2.58% against 5%) and model_code (one code against one) are met. The likely
   cause, not yet shown, is settling: each trial of the search latches half a clock after its bit is set,
   and with the drain loops in charge fp must follow rp through the fp loop, which the step tests show
   settling in about 0.5 to 1 us, where the diode followed at once. The run left it there.

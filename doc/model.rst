@@ -216,8 +216,9 @@ model's code. Rin and Rf include the input break and its twin, which the model's
 
 The same run held the agreement at five mismatch samples at each corner. At 14 of the 15 samples the
 model chose the driver's own code and stayed within 0.003% of its current. At ss_cold, sample 1, the driver
-chose code 15 (0.965 mA) and the model code 16 (0.990 mA), 2.58% apart. Before the drain loops went in
-(commit 6b3f091's run) both chose 16 there. The design note on that sample gives the likely cause, the
+chose code 15 (0.965 mA) and the model code 16 (0.990 mA), 2.58% apart. In the run of commit 6b3f091,
+before the output copies' own currents moved to u3 and the Miller capacitors' far plates got their
+switches, both chose 16 there. The design note on that sample gives the likely cause, the
 settling of the drain loops within a trial of the search, which was not shown. The held current's figures
 (iq_hold, iq_hold_change and iq_supply_change) of that run are in the README.
 
