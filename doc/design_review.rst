@@ -518,15 +518,15 @@ test that now covers it, with figures from the sign-off run named in the README.
        rn and Mfnr at rp, by four loops in sukha_dac that come on at the ramp's last step, and each copy's
        current is forced at its drain. The change had its own review (L1 to L6 below). The model bench holds
        the code that the driver's calibration found and takes operating points at both ends of the ranges.
-     - rows iq_hold (0.85 to 1.15 mA), iq_hold_change (at most 5%) and iq_supply_change (at most 2%),
-       every corner, five samples
+     - rows iq_hold (0.85 to 1.15 mA; 0.926 to 1.051 mA), iq_hold_change (at most 5%; 3.72% at most) and
+       iq_supply_change (at most 2%; 1.32% at most), every corner, five samples
    * - Q2
      - A 10% error in the model's translinear gain moved its code from 10 to 7 but its current by under 3%,
        so model_iq passed, and the unit test asserted exactly that. Nothing judged the code.
      - the model's main prediction was unjudged
      - The model bench prints the distance between the model's code and the driver's.
-     - row model_code (at most one code, every corner, five samples); unit test
-       test_a_wrong_gain_hides_in_the_current_and_shows_in_the_code
+     - row model_code (at most one code, every corner, five samples; one code at ss_cold sample 1, none
+       elsewhere); unit test test_a_wrong_gain_hides_in_the_current_and_shows_in_the_code
    * - Q3
      - Every quiescent-current figure subtracted the sense and replica currents read from devices inside
        sukha_icmp and sukha_dac by name, which extraction renumbers.
@@ -539,13 +539,13 @@ test that now covers it, with figures from the sign-off run named in the README.
      - hold_track read only leakage at an operating point; no bench re-muted a calibrated driver.
      - minor
      - A transient bench (remute) calibrates, runs at the found code and mutes again at 2.5 us.
-     - row hold_track on remute.hold_mv
+     - row hold_track on remute.hold_mv (0.49 mV at most)
    * - Q5
      - The comparator bench stepped around the designed threshold and ran no samples.
      - minor
      - The bench finds the threshold by bisection with the latch clocked as in the search, then steps 0.5%
        either side of it.
-     - row icmp, every corner, five samples
+     - row icmp, every corner, three samples (99.999% at least)
    * - Q6
      - The model's stage deck parked the clock low, the array bench high.
      - minor
