@@ -39,6 +39,7 @@ xfixed_diode_p fixed_p fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=
 * read the narrow-width effect and give 6.7 to 7.4 uA over the corners; the calibration takes that up.
 * floating copy sink from fpd, 7 uA
 xfixed_sink0 sink_leg0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+* switches minimum size, microamps through about 2 V of overdrive
 xfixed_sink_switch0 fpd u0 sink_leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfixed_sink1 sink_leg1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xfixed_sink_switch1 fpd u1 sink_leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -48,6 +49,7 @@ xfixed_sink3 sink_leg3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=
 xfixed_sink_switch3 fpd u3 sink_leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * floating copy source into fnd, 7 uA
 xfixed_source0 source_leg0 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+* pmos switches minimum size, fnd sits a vgs below vdd
 xfixed_source_switch0 source_leg0 ub0 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfixed_source1 source_leg1 fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xfixed_source_switch1 source_leg1 ub1 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -63,15 +65,22 @@ xbase_sink0 base_sink_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 
 xbase_sink1 base_sink_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xbase_sink2 base_sink_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xbase_sink3 base_sink_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+* twice the minimum, as it carries the whole 7 uA at rpd near vcm
 xbase_sink_switch rpd u3 base_sink_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* 7 uA, the fixed_p diode's own size
 xbase_source base_source_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+* twice the minimum, 7 uA into rnd at vcm
 xbase_source_switch base_source_leg ub3 rnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* 7 uA, the fixed_p diode's own size, as the fnd source that Mfnr's feed matches
 xfeed feed_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+* twice the minimum, rp sits a vgs below vdd
 xfeed_switch feed_leg ub3 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* four units as the fpd legs, so Mfnr's drain matches Mfpr's sink
 xdrain0 drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xdrain1 drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xdrain2 drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xdrain3 drain_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+* twice the minimum, rn sits a vgs above ground
 xdrain_switch rn u3 drain_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * ramp inverters for the pmos switches
@@ -89,11 +98,14 @@ xramp_p3 ub3 u3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps
 * stage wakes on the ramp as before; the loops, their tails and the feeds come on with u3 and only
 * correct the copies' drain voltages. A loop left running at the ramp's first step, with the copy at a
 * quarter of its current, oscillated.
+* pmos, rp and rpd sit a vgs below vdd; W 2 keeps its drop under 10 mV at 10 uA
 xrp_short rp u3 rpd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* nmos, rn sits a vgs above ground
 xrn_short rn ub3 rnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * fp sits anywhere from 0.45 V to vdd - 1.4 V, so a transmission gate
 xfp_short_n fp ub3 fpd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfp_short_p fp u3 fpd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* fn sits from vdd - 1.3 V to 2.3 V, so a transmission gate too
 xfn_short_n fn ub3 fnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfn_short_p fn u3 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
@@ -104,11 +116,14 @@ xfn_short_p fn u3 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 
 * right-half-plane zero out of the loop's band.
 
 * rp: holds rpd at vcm; nmos pair, since rp sits a vgs below vdd
-* 3.5 uA
+* 3.5 uA, the vbn diode's density
 xrp_tail rp_tail_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+* minimum size, on with the loop at u3
 xrp_tail_switch rp_tail u3 rp_tail_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* L 2 in strong inversion for a low gm against Mpr's, W 4 leaves 0.17 V over vdsat on the tail at ss
 xrp_plus rp_mirror rpd rp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xrp_minus rp vcm rp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+* mirror L 2 for output resistance, the pair's W
 xrp_diode rp_mirror rp_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xrp_out rp rp_mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * 1.25 pF, 10 kohm
@@ -116,11 +131,14 @@ xrp_miller rp rp_zero sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrp_null rp_zero rpd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * rn: holds rnd at vcm; pmos pair, since rn sits a vgs above ground and below the pair's tail at ff
-* 3.5 uA
+* 3.5 uA, half the fixed_p diode
 xrn_tail rn_tail_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+* minimum size
 xrn_tail_switch rn_tail_leg ub3 rn_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* W 20 lowers the pair's vsg so the tail keeps 0.14 V over vdsat at ss, 3.0 V
 xrn_plus rn_mirror rnd rn_tail rn_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xrn_minus rn vcm rn_tail rn_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+* mirror as the rp loop's
 xrn_diode rn_mirror rn_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xrn_out rn rn_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * 1.25 pF, 10 kohm
@@ -129,11 +147,14 @@ xrn_null rn_zero rnd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * fp: holds fpd at rn. Its inputs sit near 1 V and its output climbs to vdd - 1.4 V, so the pmos pair's
 * currents are turned to a rail-to-rail output.
-* 1.75 uA
+* 1.75 uA, a quarter of the fixed_p diode
 xfp_tail fp_tail_leg fixed_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+* minimum size
 xfp_tail_switch fp_tail_leg ub3 fp_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* weak inversion for headroom at rn near 1 V
 xfp_plus fp_sink fpd fp_tail fp_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xfp_minus fp_source rn fp_tail fp_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+* mirrors L 4 for matching at 0.9 uA a side, 1:1 throughout
 xfp_sink_diode fp_sink fp_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfp_source_diode fp_source fp_source vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfp_turn fp_up fp_source vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -145,15 +166,19 @@ xfp_miller fp fp_zero sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xfp_null fp_zero fp_plate vss sky130_fd_pr__res_high_po w=0.35 l=20
 * While Mfpr is a diode the capacitor's far plate waits at rn, where fpd will be, so that the step of fpd at
 * u3 does not kick fp through it
+* minimum size, the plate carries only the loop's ac current
 xfp_plate_loop fp_plate u3 fpd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xfp_plate_wait fp_plate ub3 rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * fn: holds fnd at rp, the same turned to rail to rail
-* 1.75 uA
+* 1.75 uA, a fifth of the vbn diode's density
 xfn_tail fn_tail_leg vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+* minimum size
 xfn_tail_switch fn_tail u3 fn_tail_leg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* weak inversion, as fp's pair
 xfn_plus fn_source fnd fn_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xfn_minus fn_sink rp fn_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+* mirrors as fp's
 xfn_source_diode fn_source fn_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfn_sink_diode fn_sink fn_sink vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xfn_turn fn_down fn_sink vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -164,6 +189,7 @@ xfn_up fn fn_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 
 xfn_miller fn fn_zero sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xfn_null fn_zero fn_plate vss sky130_fd_pr__res_high_po w=0.35 l=20
 * the same, waiting at rp
+* pmos, fnd and rp sit a vgs below vdd
 xfn_plate_loop fn_plate ub3 fnd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xfn_plate_wait fn_plate u3 rp vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
