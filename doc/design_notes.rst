@@ -447,7 +447,8 @@ Diodes until the last step
   the ramp exactly as before the change, and the MOS capacitors on fp and fn are back. The loops, their
   tails and the feeds come on with u3 and make a correction of a few percent at full current. The Miller
   capacitors of fp and fn are 4 pF against the 6 pF MOS capacitors. A 0.3 uA step into each drain at codes
-  0 and 31, ss at -20 C and ff at 85 C, then settles after one or two overshoots. With `signoff sim` at
+  0 and 31, ss at -20 C and ff at 85 C (scratch decks on the schematics of commit bc55736, nominal), then
+  settles after one or two overshoots. With `signoff sim` at
   --samples 0 (commit bc55736) the power-up pop was 3.94 mV at ss_cold and 5.39 mV at ff_hot, the wake pop 4.03 and 5.61 mV,
   and the model bench's held current changed by 1.74% (ss_cold), 0.54% (tt) and 0.54% (ff_hot) to the far
   end of the ranges, and by 1.24%, 0.34% and 0.01% from 3.0 to 3.6 V.
@@ -469,7 +470,8 @@ The Miller capacitors' charge at u3
   modes bench at ff_hot 0.79 mV at wake and 5.0 mV at sleep and at a reset.
 
 Headroom
-  Operating points at codes 10 and 31, ss at -20 C, tt and ff at 85 C, each at 3.0 and 3.6 V, leave every
+  Operating points (scratch decks of the core on the schematics of commit 5dce2ee, nominal) at codes 10 and
+  31, ss at -20 C, tt and ff at 85 C, each at 3.0 and 3.6 V, leave every
   loop device at least 0.14 V of VDS over VDSAT (the rn tail at ss, 3.0 V, after its pair was widened from
   W 8 to W 20). rpd sits within 17 mV of vcm and rnd 32 to 38 mV above it, fpd within 2.4 mV of rn and fnd
   within 1.9 mV of rp.
@@ -503,7 +505,9 @@ A code's edge in the supply-path row
   calibrated current: the search holds the sense current at the reference, so the calibrated current moves
   with the arrays' current over their sense current, taken at the code the search found, with and without
   the drop. The same ff_hot run then read 0.00011%. The two searches' codes and currents are still
-  printed.
+  printed. The figure still sees the case the row was made for, sense units on another supply than their
+  arrays, since the drop then moves the array's current and not its sense unit's; that case was reasoned,
+  not simulated with a planted fault.
 
 A code apart at ss_cold sample 1
   In the runs of `.ci/run` on commits 4280413 and e4753bc the driver's own search ended at code 15
