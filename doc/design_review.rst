@@ -620,3 +620,65 @@ theirs. The fix column describes the circuit as built.
      - medium
      - The rows run at every corner with five samples in CI.
      - rows iq_hold, iq_hold_change, iq_supply_change, iq_cal, pop and the mode rows
+
+Review of the drain loops as built
+----------------------------------
+
+The form that was built (diodes until u3, the output copies' currents and the feeds on at u3, switched
+plates on the fp and fn Miller capacitors) came after the review above. One reviewer with the
+specification, the plan, that review and a description of the built form worked cases through it by hand,
+with no simulation, after the whole CI run of commit e4753bc had passed. None of these findings is mended
+yet. The last column says what covers each today and what it asks for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The rp and rn loops' 1.25 pF Miller capacitors are not switched. At u3 rpd and rnd must slew 0.3 to
+       1 V to vcm on the 3.5 uA tails, 0.1 to 0.35 us with the output copies about a third low; at sleep
+       the shorts close across the charged capacitors and pull rp down and rn up by 0.2 to 0.27 V (by hand,
+       ff, 3.6 V), the largest disturbance of either handover.
+     - high
+     - None yet. The fix asked for is the fp and fn treatment: the far plate waits at vcm while the copy is
+       a diode and leaves before the short closes (break before make).
+     - rows pop_wake (3.87 mV at most), pop_sleep (5.01 mV) and pop_reset (5.04 mV); no probe of rp and rn
+       at the edges
+   * - F2
+     - If a ramp down cleared u0 before u3, the loops would run with the floating copies at a quarter of
+       their current, where the first review found 7 to 8 degrees.
+     - medium
+     - None yet. The logic's sleep and reset run the ramp steps backwards, so u3 falls first; no assertion
+       in the logic bench says so.
+     - logic bench cases of sleep and reset; rows pop_sleep and pop_reset
+   * - F3
+     - A trial latches half a clock after its bit is set. A one-code step at ss is still 0.2% off then, and
+       the search's larger steps (8 and 4 units) may be off by more than half a code step, which fits the
+       ss_cold sample that ends a code below the model.
+     - medium
+     - None yet. Asked for: latch on the second falling edge, or show the error at the strobe under 0.5%
+       for the largest steps, and trace the ss_cold miss.
+     - rows model_code (one code at ss_cold sample 1) and model_iq (2.58%)
+   * - F4
+     - No loop gain or phase margin of the four loops in this form; the plate switch on fn adds 12 to 25
+       kohm by hand to its nulling resistor.
+     - medium
+     - None yet; a loop-gain bench breaking each loop with the others closed is asked for.
+     - scratch step tests only (design note "Replica copies at their originals' drain voltages")
+   * - F5
+     - The rn loop's tail keeps only 0.1 to 0.15 V over its saturation voltage at ss, 3.0 V, and bit 4's
+       NMOS trim switch into rnd has 0.2 to 0.3 V of overdrive.
+     - low
+     - The scratch headroom table (nominal) gives 0.14 V for the tail; seeds and the trim switch not run.
+     - design note headroom table
+   * - F6
+     - The figures of the built form are given as maxima, without rpd and rnd against vcm, loop margins or
+       the wake's settled current per corner.
+     - medium
+     - Partly answered by the design notes' per-corner figures; the runs of F1 to F5 are not made.
+     - rows iq_hold, iq_hold_change, iq_supply_change and the mode rows, every corner
