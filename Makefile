@@ -110,24 +110,29 @@ thd-sweep: rtl layout setup
 	signoff sim signoff/records/records.toml thd_check > build/records/thd_check.log 2>&1 || { tail -20 build/records/thd_check.log; exit 1; }
 	grep -E "^thd_check " build/records/thd_check.log
 
-# Drawn output core. The GDS is removed first, so that a script that stops on
-# an error leaves no stale layout behind for signoff to judge.
+# Drawn blocks, one Magic script each. A block's GDS is removed first, so that a
+# script that stops on an error leaves no stale layout behind for signoff to judge.
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/layout/sukha_out.gds
+LAYOUT_CELLS := sukha_out
 
 .PHONY: layout layout-plot
 
 layout:
 	mkdir -p build/layout
-	rm -f $(LAYOUT_GDS)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sukha_out.tcl < /dev/null > build/layout/sukha_out.log 2>&1
-	@test -s $(LAYOUT_GDS) || { tail -20 build/layout/sukha_out.log; echo "layout: $(LAYOUT_GDS) was not written"; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	    rm -f build/layout/$$cell.gds; \
+	    echo "magic layout/$$cell.tcl"; \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	    test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "layout: build/layout/$$cell.gds was not written"; exit 1; }; \
+	done
 
-# Picture of the drawn core for the documents, not part of make test
+# Pictures of the drawn blocks for the documents, not part of make test
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/sukha_out_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Datasheet figures, outside CI. Each bench runs once at tt through signoff, on the
 # drawn core from make layout, and doc/plots.py reads its run folder. FIGURES takes
