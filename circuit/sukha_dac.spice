@@ -1,24 +1,6 @@
 * Replica trim DAC, the fixed currents of the replica copies, and the loops that set their drains
 .subckt sukha_dac vdd vss vbn vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd fnd
 
-* routes to the replica stacks
-* wire
-crp rp vss 30f
-* wire
-cfp fp vss 30f
-* wire
-crn rn vss 30f
-* wire
-cfn fn vss 30f
-* wire
-crpd rpd vss 30f
-* wire
-crnd rnd vss 30f
-* wire
-cfpd fpd vss 30f
-* wire
-cfnd fnd vss 30f
-
 * Gate capacitors of the floating pair's lines
 * At wake fp and fn start from the rails. Where they cross the pair's threshold fast, the pair dumps
 * gp's charge into the lighter gn, the NMOS array comes on ahead of the PMOS array and out falls (17 mV
