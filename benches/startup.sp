@@ -15,9 +15,6 @@ vrst rstdrive 0 PWL(0 0 10u 0 10.02u {dvdd})
 .include harness.inc
 
 .save v(out) v(vmid) v(vdd) v(dvdd) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd)
-.save v(xdut.xdac.sink_leg0) v(xdut.xdac.source_leg0)
-.save @m.xdut.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-.save @m.xdut.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 * ammeters at sukha_out's pins
 .save i(v.xdut.vam_vddo) i(v.xdut.vam_vsso) i(v.xdut.vam_sp) i(v.xdut.vam_sn)
 .save i(v.xdut.vam_rp) i(v.xdut.vam_fp) i(v.xdut.vam_rn) i(v.xdut.vam_fn)
@@ -36,20 +33,14 @@ run
 let done = v(done)
 let offset = v(out) - v(vmid)
 let code = 16 * (v(trim4) gt v(dvdd) / 2) + 8 * (v(trim3) gt v(dvdd) / 2) + 4 * (v(trim2) gt v(dvdd) / 2) + 2 * (v(trim1) gt v(dvdd) / 2) + (v(trim0) gt v(dvdd) / 2)
-let sink_headroom = v(xdut.xdac.sink_leg0) - abs(@m.xdut.xdac.xfixed_sink0.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let source_headroom = v(vdd) - v(xdut.xdac.source_leg0) - abs(@m.xdut.xdac.xfixed_source0.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 meas tran iq_a avg iq from=48u to=53u
 meas tran idd_a avg i(vvdd) from=48u to=53u
 meas tran vos_v avg offset from=48u to=53u
 meas tran code_end find code at=52u
-meas tran sink_v avg sink_headroom from=48u to=53u
-meas tran source_v avg source_headroom from=48u to=53u
 let iq_ma = iq_a * 1e3
 let idd_ma = -idd_a * 1e3
 let vos_mv = vos_v * 1e3
-let sink_margin_mv = sink_v * 1e3
-let source_margin_mv = source_v * 1e3
-print iq_ma idd_ma vos_mv code_end sink_margin_mv source_margin_mv
+print iq_ma idd_ma vos_mv code_end
 wrdata startup.dat iq done offset
 
 * one analysis only: a second one would reload the logic with no ports

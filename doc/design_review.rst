@@ -22,8 +22,8 @@ that covers the case in this project, and says so plainly where that bench does 
      - risks iq_cal
      - Mfp and its copy each sit in an n-well tied to their own source. One wide fixed sink and one wide fixed
        source with a low saturation voltage.
-     - startup bench at ss_cold and 3.0 V, which prints the saturation margins ``sink_margin_mv`` and
-       ``source_margin_mv``
+     - iq_cal at ss_cold and 3.0 V. The saturation margins ``sink_margin_mv`` and ``source_margin_mv`` left
+       the startup bench when sukha_dac was drawn, because its extracted devices have no names.
    * - R2
      - The trim range was quoted for the copy current. With 5.2 uA plus 0.3 uA a code and nominal at code 16,
        a part 43% slow ends at 0.83 mA.

@@ -50,7 +50,8 @@ proc device_cell {kind w l nf} {
 }
 
 # Half width and half height of a cell, and its pins from the centre as
-# {x y net side}. A side says which channel the pin is wired to.
+# {x y net side style}. The side names the channel that the pin is wired to,
+# and the style how it lands: on a stripe, a gate contact or a capacitor plate.
 proc outline {kind w l nf} {
     switch $kind {
         nfet - pfet {
@@ -302,6 +303,7 @@ set track_pitch 1.0
 set placed {}
 set channels {}
 set y 0
+set row_index 0
 load sukha_dac_placed
 foreach row $rows {
     set half_height 0
@@ -350,10 +352,11 @@ foreach row $rows {
         load sukha_dac_placed
         box [on_grid $x]um [on_grid $centre]um [on_grid $x]um [on_grid $centre]um
         getcell $cell child 0 0
-        lappend placed [list [on_grid $x] [on_grid $centre] $kind $w $l $nf $nets]
+        lappend placed [list $row_index [on_grid $x] [on_grid $centre] $kind $w $l $nf $nets]
         set x [expr {$x + $half_x}]
     }
-    lappend channels $low_tracks $high_tracks
+    lappend channels [list $low_tracks $high_tracks]
+    incr row_index
 }
 
 # The rest is painted flat, because vias that land on a device's contacts from
@@ -377,25 +380,7 @@ proc reach {net track_y x} {
     }
 }
 
-set pin_list {}
-foreach device $placed {
-    lassign $device cx cy kind w l nf nets
-    foreach pin [pins $kind $w $l $nf $nets] {
-        lassign $pin px py net side style
-        lappend pin_list [list [expr {$cx + $px}] [expr {$cy + $py}] $net $side $style $cy]
-    }
-}
-
-set row_centres {}
-foreach device $placed {
-    set centre [lindex $device 1]
-    if {$centre ni $row_centres} {lappend row_centres $centre}
-}
-
-foreach pin $pin_list {
-    lassign $pin x pin_y net side style centre
-    set row [lsearch -exact $row_centres $centre]
-    set tracks [lindex $channels [expr {2 * $row + ($side eq "top" ? 1 : 0)}]]
+proc wire_pin {x pin_y net side style tracks} {
     set track_y [dict get $tracks $net]
     reach $net $track_y $x
     switch $style {
@@ -409,7 +394,7 @@ foreach pin $pin_list {
     if {$style eq "plate"} {
         area metal4 [expr {$x - 0.24}] [expr {$track_y - 0.2}] [expr {$x + 0.24}] [expr {$pin_y + 0.5}]
         area via3 [expr {$x - 0.16}] [expr {$track_y - 0.16}] [expr {$x + 0.16}] [expr {$track_y + 0.16}]
-        continue
+        return
     }
     area via1 [expr {$x - 0.13}] [expr {$pin_y - 0.13}] [expr {$x + 0.13}] [expr {$pin_y + 0.13}]
     if {$side eq "top"} {
@@ -418,6 +403,16 @@ foreach pin $pin_list {
         area metal2 [expr {$x - 0.16}] [expr {$track_y - 0.2}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}]
     }
     area via2 [expr {$x - 0.14}] [expr {$track_y - 0.14}] [expr {$x + 0.14}] [expr {$track_y + 0.14}]
+}
+
+foreach device $placed {
+    lassign $device row cx cy kind w l nf nets
+    lassign [lindex $channels $row] low_tracks high_tracks
+    foreach pin [pins $kind $w $l $nf $nets] {
+        lassign $pin px py net side style
+        set tracks [expr {$side eq "top" ? $high_tracks : $low_tracks}]
+        wire_pin [expr {$cx + $px}] [expr {$cy + $py}] $net $side $style $tracks
+    }
 }
 
 # Trunks

@@ -127,7 +127,7 @@ since the logic's outputs can't rise above its own supply while it ramps (benche
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| startup | the core and the logic from a 10 us ramp of both supplies with en high, calibration, then idle at zero input; the pop runs from the start of the ramp to 20 us after done | iq_ma, cal_cycles, idd_ma, vos_mv, pop_mv, code_end, sink_margin_mv, source_margin_mv |
+| startup | the core and the logic from a 10 us ramp of both supplies with en high, calibration, then idle at zero input; the pop runs from the start of the ramp to 20 us after done | iq_ma, cal_cycles, idd_ma, vos_mv, pop_mv, code_end |
 | cal_input | as startup, with 100 mV at the input until after done | iq_ma, code_end |
 | drive | calibration, then a 10 kHz sine of 1.6 Vpp at the output into 32 ohm \|\| 100 pF | err_pct |
 | modes | into 32 ohm \|\| 100 pF: power-up with en high and calibration, one period of a 20 kHz tone at 0.8 V peak, sleep (en falls at 95 us), standby with half a period of 10 kHz at 0.8 V peak at the input, wake (en rises at 180 us), reset in operation (rst_n falls at 205 us) | pop_power_mv, pop_sleep_mv, pop_wake_mv, pop_reset_mv, standby_ua, feedthrough_mv, wake_cycles |
