@@ -1,6 +1,12 @@
 Sukha-drive dac: untrimmed array current at every code of the trim word, muted, and its steps
 
 .include ../circuit/sukha_core.spice
+.include ../circuit/sukha_bias.spice
+.include ../circuit/sukha_fb.spice
+.include ../circuit/sukha_ota.spice
+.include ../circuit/sukha_icmp.spice
+.include ../circuit/sukha_lvl.spice
+.include ../circuit/sukha_sby.spice
 
 * supplies, reference and load
 vvdd vdd 0 {vdd}

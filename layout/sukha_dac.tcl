@@ -40,6 +40,8 @@ proc device_cell {kind w l nf} {
             set device sky130_fd_pr__res_high_po_0p35
         }
         mim {
+            # 45 um is past the 30 um that the generator's dialog allows. The
+            # draw procedure takes it as it is, and both decks pass it.
             set params [list w $w l $l]
             set device sky130_fd_pr__cap_mim_m3_1
         }
@@ -109,6 +111,8 @@ proc pins {kind w l nf nets} {
 # bottom to top, each with a channel of metal3 tracks below it for gates and
 # one above it for drains, sources and rings.
 
+# N cells stand 1 um apart, which keeps their implant edges apart. P cells
+# on one body abut, so their wells merge.
 proc nmos {name w l nf drain gate source {gap 1.0}} {
     return [list $name nfet $w $l $nf [list $drain $gate $source vss] $gap]
 }
@@ -116,8 +120,6 @@ proc nmos {name w l nf drain gate source {gap 1.0}} {
 proc pmos {name w l nf drain gate source {body vdd} {gap 0}} {
     return [list $name pfet $w $l $nf [list $drain $gate $source $body] $gap]
 }
-
-set rows {}
 
 # NMOS mirrors of vbn, the reference of the fixed_p diode in the middle
 set row [list [nmos dummy_vbn_left 2 4 1 vss vss vss 0]]
@@ -132,7 +134,7 @@ foreach item {
     lappend row [nmos $name $w 4 1 $drain vbn vss]
 }
 lappend row [nmos dummy_vbn_right 2 4 1 vss vss vss]
-lappend rows $row
+set vbn_mirrors $row
 
 # PMOS mirrors of fixed_p, fingers of 20 um, the diode in the middle
 set row [list [pmos dummy_fixed_left 20 4 1 vdd vdd vdd]]
@@ -145,7 +147,7 @@ foreach item {
     lappend row [pmos $name 20 4 $nf $drain fixed_p vdd]
 }
 lappend row [pmos dummy_fixed_right 20 4 1 vdd vdd vdd]
-lappend rows $row
+set fixed_mirrors $row
 
 # NMOS switches
 set row {}
@@ -172,7 +174,7 @@ foreach bit {0 1 2 3 4} {
     lappend row [nmos source_switch$bit 1 0.5 1 source$bit t$bit rnd]
 }
 lset row 0 end 0
-lappend rows $row
+set nmos_switches $row
 
 # PMOS switches
 set row {}
@@ -191,10 +193,10 @@ lappend row [pmos fp_short_p 2 0.5 1 fp u3 fpd]
 lappend row [pmos fn_short_p 2 0.5 1 fn u3 fnd]
 lappend row [pmos fn_plate_loop 2 0.5 1 fn_plate ub3 fnd]
 lappend row [pmos fn_plate_wait 2 0.5 1 fn_plate u3 rp]
-lappend rows $row
+set pmos_switches $row
 
 # Loop amplifiers, NMOS
-lappend rows [list \
+set nmos_loops [list \
     [nmos rp_plus 4 2 1 rp_mirror rpd rp_tail 0] \
     [nmos rp_minus 4 2 1 rp vcm rp_tail] \
     [nmos rn_diode 4 2 1 rn_mirror rn_mirror vss] \
@@ -210,7 +212,7 @@ lappend rows [list \
 
 # Loop amplifiers, PMOS. The rn and fp pairs have wells of their own, tied to
 # their tails, so they stand apart from the vdd well.
-lappend rows [list \
+set pmos_loops [list \
     [pmos rp_diode 4 2 1 rp_mirror rp_mirror vdd] \
     [pmos rp_out 4 2 1 rp rp_mirror vdd] \
     [pmos fp_up_diode 4 4 1 fp_up fp_up vdd] \
@@ -225,22 +227,23 @@ lappend rows [list \
     [pmos fp_minus 10 1 1 fp_source rn fp_tail fp_tail]]
 
 # MOS capacitors of fp and fn
-lappend rows [list \
+set mos_caps [list \
     [pmos fp_cap 25 20 4 vdd fp vdd] \
     [nmos fn_cap 25 20 4 vss fn vss 4.0]]
 
 # Nulling resistors
-lappend rows [list \
+set resistors [list \
     [list rp_null res 0.35 10 1 {rp_zero rpd vss} 0] \
     [list rn_null res 0.35 10 1 {rn_zero rnd vss} 2.0] \
     [list fp_null res 0.35 20 1 {fp_zero fp_plate vss} 2.0] \
     [list fn_null res 0.35 20 1 {fn_zero fn_plate vss} 2.0]]
 
 # Miller capacitors
-lappend rows [list \
+set output_miller [list \
     [list rp_miller mim 25 25 1 {rp rp_zero} 0] \
-    [list rn_miller mim 25 25 1 {rn rn_zero} 3.0] \
-    [list fp_miller mim 45 45 1 {fp fp_zero} 3.0] \
+    [list rn_miller mim 25 25 1 {rn rn_zero} 3.0]]
+set floating_miller [list \
+    [list fp_miller mim 45 45 1 {fp fp_zero} 0] \
     [list fn_miller mim 45 45 1 {fn fn_zero} 3.0]]
 
 # Trim arrays
@@ -295,11 +298,29 @@ proc trim_rows {kind map} {
     return $result
 }
 
-set rows [concat [trim_rows n $nmos_map] [trim_rows p $pmos_map] $rows]
+# Groups that share a row stand 4 um apart, so that an n-well keeps its
+# spacing to the next group.
+proc side_by_side {args} {
+    set row [lindex $args 0]
+    foreach group [lrange $args 1 end] {
+        lset group 0 end 4.0
+        set row [concat $row $group]
+    }
+    return $row
+}
+
+set rows {}
+foreach nmos_row [trim_rows n $nmos_map] pmos_row [trim_rows p $pmos_map] {
+    lappend rows [side_by_side $nmos_row $pmos_row]
+}
+lappend rows [side_by_side $vbn_mirrors $fixed_mirrors]
+lappend rows [side_by_side $nmos_switches $pmos_switches]
+lappend rows [side_by_side $nmos_loops $pmos_loops $resistors $floating_miller]
+lappend rows [side_by_side $mos_caps $output_miller]
 
 # Placement
 
-set track_pitch 1.0
+set track_pitch 0.8
 set placed {}
 set channels {}
 set y 0
@@ -432,7 +453,7 @@ foreach net [lsort [dict keys $net_tracks]] {
 set trunk_x {}
 set column 0
 foreach net $trunk_nets {
-    dict set trunk_x $net [expr {-2.0 - $column * 1.4}]
+    dict set trunk_x $net [expr {-2.0 - $column * 0.9}]
     incr column
 }
 
@@ -451,7 +472,7 @@ dict for {key ends} $track_ends {
 
 dict for {net x} $trunk_x {
     set levels [lsort -real [dict get $net_tracks $net]]
-    area metal4 [expr {$x - 0.3}] [expr {[lindex $levels 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $levels end] + 0.3}]
+    area metal4 [expr {$x - 0.25}] [expr {[lindex $levels 0] - 0.3}] [expr {$x + 0.25}] [expr {[lindex $levels end] + 0.3}]
 }
 
 # Ports
@@ -460,7 +481,7 @@ foreach port {vdd vss vbn vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd
     set level [lindex [lsort -real [dict get $net_tracks $port]] 0]
     if {[dict exists $trunk_x $port]} {
         set x [dict get $trunk_x $port]
-        tag $port metal4 [expr {$x - 0.3}] [expr {$level - 0.2}] [expr {$x + 0.3}] [expr {$level + 0.2}]
+        tag $port metal4 [expr {$x - 0.25}] [expr {$level - 0.2}] [expr {$x + 0.25}] [expr {$level + 0.2}]
     } else {
         lassign [dict get $track_ends [list $port $level]] low high
         tag $port metal3 [expr {$low - 0.3}] [expr {$level - 0.2}] [expr {$low + 0.3}] [expr {$level + 0.2}]

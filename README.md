@@ -16,7 +16,8 @@ measures it with 1:100 sense units in both arrays, compares their mean with the 
 the replica current with a 5-bit successive-approximation search. The sense units and the replica units
 share their array's supply pin and well, so a drop in the board's array supply path moves all three alike.
 Every device is a 5 V g5v0d10v5 transistor or a kit passive of sky130A. The output core sukha_out is drawn
-in Magic and is simulated from its extracted netlist.
+in Magic and is simulated from its extracted netlist. The trim DAC sukha_dac is drawn too and is signed off
+by its own configuration, while the driver's benches still simulate its schematic.
 
 The driver keeps the jack quiet through every change of mode. From vdd = 0, and whenever rst_n or the
 enable pin en is low, the standby block sukha_sby holds both output arrays off at their gates, the input is
@@ -138,6 +139,7 @@ since the logic's outputs can't rise above its own supply while it ramps (benche
 | remute | the core with the logic's outputs driven from sources, a trim search with the transistor comparator, then operation at that code from its operating point and a re-mute at 2.5 us, as a sleep or a reset in operation begins, into 32 ohm \|\| 100 pF | code_trim, hold_start_uv, hold_mv, out_step_mv |
 | sn_loop | sukha_bias and sukha_icmp with sense units at 10 uA, the sn regulation loop opened at its amplifier's gate on a copy of the netlist, loop gain by Tian's double injection | pm_deg, ugf_mhz, dc_gain_db |
 | array (signoff/sukha_out.toml) | the extracted sukha_out in the core with every other block from its schematic, operating point in operation (released, ramp at its top step, unmuted) at the nominal code and zero input | p_ratio_pct, n_ratio_pct, p_ratio_err_pct, n_ratio_err_pct, p_array_ma, n_array_ma, sp_out_mv, sn_out_mv, out_mv |
+| dac (signoff/sukha_dac.toml) | the extracted sukha_dac and sukha_out in the core with every other block from its schematic, released with the ramp at its top step, muted and the clock parked high, an operating point at each of the 32 codes; a step is the change of the array current from the code below, as a percentage of 1 mA | iq_code0_ma to iq_code31_ma, step_min_pct, step_min_code, step_max_pct, step_max_code |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
 | model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, the whole driver's calibration with the logic in the loop as the startup bench runs it, and operating points at the code it found with the supply and temperature moved; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, code_distance, iq_held_ma, iq_hold_ma, iq_hold_change_pct, iq_supply_change_pct, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
 | flow | sukha_cal through the OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | slack_ns, violations |
@@ -205,7 +207,7 @@ the jack. In standby the input may carry a signal, which the break keeps off the
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit per leaf block, and sukha_core.spice, which wires them |
-| layout/ | the Magic script that draws sukha_out, and the script of its picture |
+| layout/ | the Magic scripts that draw sukha_out and sukha_dac, and the script of their pictures |
 | rtl/ | the calibration logic sukha_cal in SystemVerilog, and its Icarus bench |
 | benches/ | ngspice benches and the harness that they share |
 | model/ | the error and noise model in Python, with the decks of its block simulations |
@@ -231,7 +233,7 @@ Build everything, run the unit tests and the whole sign-off, and print the pendi
 
     make test
 
-Draw the output core into build/layout, or run the shortest bench of each block at the crossings of the
+Draw the output core and the trim DAC into build/layout, or run the shortest bench of each block at the crossings of the
 ranges and the modes at the skewed processes and with dvdd late (outside CI, logs in build/crossings):
 
     make layout
