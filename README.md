@@ -113,6 +113,23 @@ Magic's decks and matches its schematic in LVS (212 devices, 16 ports). All five
 sn_miller_small by the row sn_loop_pm, cal_settle_short and mode_reset_direct (which lets rst_n reset the
 mode logic at once) by logic_bench, latch_inputs_swapped by the row icmp, and sense_drain_on_out by LVS.
 
+The drawn sukha_dac (doc/sukha_dac_layout.png) holds the trim units in two common-centroid arrays, one N
+and one P, each point-symmetric about its centre and ringed with dummies. Each mirror row has its diode in
+the middle with the loop tails beside their references, and every transistor sits in its own guard ring.
+Each pin runs on metal2 straight to a metal3 track in the channel beside its row, and metal4 trunks on the
+left join the channels. It is 115245 um2 with 7281 fF of extracted wiring, most of the area in those
+channels. It has no DRC error in either deck and matches its schematic in LVS (196 devices, 132 once
+parallel devices are merged and shorted dummies dropped, 21 ports). Its own configuration,
+signoff/sukha_dac.toml, ended SIGNOFF PASS in 2 min 17 s, run by hand outside CI. The dac bench sets every
+code on the extracted sukha_dac and sukha_out with the loop muted, and a step is the change of the array
+current from the code below, as a percentage of 1 mA.
+
+| Corner | Code 0 | Code 10 | Code 31 | Least step, at least 2.5% | Largest step, at most 3.5% |
+|---|---|---|---|---|---|
+| tt | 0.688 mA | 0.966 mA | 1.555 mA | 2.78% (0 to 1) | 2.81% (30 to 31) |
+| ss_cold | 0.645 mA | 0.907 mA | 1.464 mA | 2.61% (0 to 1) | 2.67% (30 to 31) |
+| ff_hot | 0.719 mA | 1.010 mA | 1.624 mA | 2.91% (15 to 16) | 2.93% (30 to 31) |
+
 The model, its checks against the transistors and its THD record against level and frequency are in
 doc/model.rst, and the datasheet in doc/datasheet.rst.
 
