@@ -119,8 +119,8 @@ the middle with the loop tails beside their references, and every transistor sit
 Each pin runs on metal2 straight to a metal3 track in the channel beside its row, and metal4 trunks on the
 left join the channels. It is 115245 um2 with 7281 fF of extracted wiring, most of the area in those
 channels. It has no DRC error in either deck and matches its schematic in LVS (196 devices, 132 once
-parallel devices are merged and shorted dummies dropped, 21 ports). Its own configuration,
-signoff/sukha_dac.toml, ended SIGNOFF PASS in 2 min 17 s, run by hand outside CI. The dac bench sets every
+parallel devices are merged and shorted dummies dropped, 21 ports). A run of `signoff run
+signoff/sukha_dac.toml` outside CI ended SIGNOFF PASS in 2 min 17 s. Its dac bench sets every
 code on the extracted sukha_dac and sukha_out with the loop muted, and a step is the change of the array
 current from the code below, as a percentage of 1 mA.
 
