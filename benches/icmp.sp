@@ -6,9 +6,9 @@ vdvdd dvdd 0 {dvdd}
 * bias
 iref vdd iref 10u
 riref vdd iref 100meg
-xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
+xbias vdd 0 iref vbn vbng vbnc vbp vbpc ibc sukha_bias
 
-* Standby block released, as in operation, so the comparator takes vbng through its pass. The output
+* Standby block released, as in operation, so the bias branches take vbng through its pass. The output
 * stage's nets that it holds are parked where it would hold them; released, it leaves them alone.
 vrel reldrive 0 {dvdd}
 rrel reldrive rel 1k
@@ -31,7 +31,7 @@ rsn sn 0 1000meg
 vclk clk_source 0 pulse(0 {dvdd} 0.5u 20n 20n 480n 1u)
 rclk clk_source clk 1k
 
-xdut vdd dvdd 0 vcm sp sn vbng clk cmp sukha_icmp
+xdut vdd dvdd 0 vcm sp sn ibc clk cmp sukha_icmp
 * logic input and wire
 ccmp cmp 0 10f
 

@@ -52,12 +52,12 @@ rclk clkdrive clk 1k
 * The core's leaves, with the injection source between the output and the feedback block.
 * The mute's tap switch also meets the output through this source, so it breaks every path back to inn,
 * muted or not, and the block's kohms face the output stage's few ohms.
-xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
+xbias vdd 0 iref vbn vbng vbnc vbp vbpc ibc sukha_bias
 xfb in inn fb vdd 0 run holdb u1 u0 vcm sukha_fb
 vinj fb out dc 0 ac 1
 xota vdd 0 vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 xout 0 vddo_pin vsso_pin gp gn out rp_pin fp_pin rn_pin fn_pin sp_pin sn_pin fpd_pin fnd_pin rpd_pin rnd_pin sukha_out
-xicmp vdd dvdd 0 vcm sp sn vbng clk cmp sukha_icmp
+xicmp vdd dvdd 0 vcm sp sn ibc clk cmp sukha_icmp
 xdac vdd 0 vbnd vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd fnd sukha_dac
 xlvl4 vdd dvdd 0 d4 t4 sukha_lvl
 xlvl3 vdd dvdd 0 d3 t3 sukha_lvl

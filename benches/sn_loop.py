@@ -24,7 +24,7 @@ vdvdd dvdd 0 {{dvdd}}
 * bias and reference
 iiref vdd iref 10u
 rrefpar vdd iref 100meg
-xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
+xbias vdd 0 iref vbn vbng vbnc vbp vbpc ibc sukha_bias
 vmid mid 0 {{vdd/2}}
 rvcm mid vcm 25k
 cvcm vcm 0 1u
@@ -48,7 +48,7 @@ vclk clkdrive 0 0
 rclk clkdrive clk 1k
 ccmp cmp 0 10f
 
-xdut vdd dvdd 0 vcm sp sn vbng clk cmp sn_amp {opened}
+xdut vdd dvdd 0 vcm sp sn ibc clk cmp sn_amp {opened}
 
 * probe: series source from sn to the gate, shunt current into sn
 vprobe sn_amp sn dc 0 ac 0

@@ -1,11 +1,11 @@
 * Sukha-drive core: one channel, leaves wired
 
 .subckt sukha_core vdd vddo dvdd vss vsso in vcm out iref clk cmp d4 d3 d2 d1 d0 rel ramp3 ramp2 ramp1 ramp0 unmute live
-xbias vdd vss iref vbn vbng vbnc vbp vbpc sukha_bias
+xbias vdd vss iref vbn vbng vbnc vbp vbpc ibc sukha_bias
 xfb in inn out vdd vss run holdb u1 u0 vcm sukha_fb
 xota vdd vss vcm inn gp gn out vbn vbnc vbp vbpc sukha_ota
 xout vss vddo_pin vsso_pin gp gn out rp_pin fp_pin rn_pin fn_pin sp_pin sn_pin fpd_pin fnd_pin rpd_pin rnd_pin sukha_out
-xicmp vdd dvdd vss vcm sp sn vbng clk cmp sukha_icmp
+xicmp vdd dvdd vss vcm sp sn ibc clk cmp sukha_icmp
 xdac vdd vss vbnd vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd fnd sukha_dac
 
 * trim bits up to vdd

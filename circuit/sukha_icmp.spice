@@ -1,15 +1,14 @@
 * Sense-current comparator with a clocked latch
-.subckt sukha_icmp vdd dvdd vss vcm sp sn vbn clk cmp
+.subckt sukha_icmp vdd dvdd vss vcm sp sn ibc clk cmp
 
-* sense nets from the output arrays
-* wire
-csp sp vss 50f
-* wire
-csn sn vss 50f
+* local vbn diode
+* ibc's 20 uA at the vbn diode's density, beside xref so that the threshold rests on a local match
+xdiode_a ibc ibc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+xdiode_b ibc ibc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 
 * local pmos bias
 * 5 uA, the vbn diode's density
-xpbias_sink pbias vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
+xpbias_sink pbias ibc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
 * diode for the local pmos sources
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
 
@@ -17,7 +16,7 @@ xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd
 * sized so that sp sits at vcm at tt
 xfollow vdd vcm pcasc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * 5 uA
-xfollow_sink pcasc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
+xfollow_sink pcasc ibc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
 
 * pmos sense current straight into the summing node
 * wide, weak inversion, low vsg; own well so that pcasc stays above ground at ss
@@ -33,7 +32,7 @@ xsource_casc sn upcasc srcmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as
 xcopy_casc copy upcasc copymid vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 * cascode gate, five times the density of xsource leaves about 0.3 V of margin
 xupcasc upcasc upcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xupcasc_sink upcasc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 ad=1.25 as=1.25 pd=6 ps=6
+xupcasc_sink upcasc ibc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 ad=1.25 as=1.25 pd=6 ps=6
 * same as xpcasc, so copy follows sp
 xncasc sum pcasc copy copy sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 
@@ -44,7 +43,7 @@ xncasc sum pcasc copy copy sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=
 xamp_p amp_d sn amp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xamp_n reg vcm amp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 * 2 uA tail
-xamp_tail amp_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xamp_tail amp_tail ibc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 * mirror load
 xamp_load amp_d amp_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xamp_out reg amp_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
@@ -53,8 +52,8 @@ xmiller_r reg miller vss sky130_fd_pr__res_high_po w=0.5 l=22
 xmiller miller sn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * reference 20.3 uA in two fingers of the vbn diode's width
-xref_a sum vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.15 l=4 ad=5.1 as=5.1 pd=21.3 ps=21.3
-xref_b sum vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.15 l=4 ad=5.1 as=5.1 pd=21.3 ps=21.3
+xref_a sum ibc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.15 l=4 ad=5.1 as=5.1 pd=21.3 ps=21.3
+xref_b sum ibc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.15 l=4 ad=5.1 as=5.1 pd=21.3 ps=21.3
 
 * balance point near vbn, so the reference sees the diode's vds
 * 5 uA

@@ -51,8 +51,8 @@ Xoff_vbnd vbnd hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5
 Xoff_vbp vbp holdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * wire
-* vbng runs to the comparator, about 1 mm of metal 2
-Cwvbng vbng vss 150f
+* vbng runs back to the bias block beside it
+Cwvbng vbng vss 30f
 * vbnd runs to the DAC
 Cwvbnd vbnd vss 100f
 

@@ -35,7 +35,7 @@ SUPPLIES = """vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 iiref vdd iref 10u
 rrefpar vdd iref 100meg
-xbias vdd 0 iref vbn vbng vbnc vbp vbpc sukha_bias
+xbias vdd 0 iref vbn vbng vbnc vbp vbpc ibc sukha_bias
 vrel reldrive 0 {dvdd}
 rrel reldrive rel 1k
 xsby vdd dvdd 0 vddo vsso rel vbn vbng vbnd vbp gp gn fp fn holdb live sukha_sby
@@ -75,7 +75,7 @@ xlvl0 vdd dvdd 0 d0 t0 sukha_lvl
 
 # Output core with the comparator and DAC that load it, and ammeters in the array supply pins
 STAGE = """xout 0 vddo vsso gp gn out rp fp rn fn sp sn fpd fnd rpd rnd sukha_out
-xicmp vdd dvdd 0 vcm sp sn vbng clk cmp sukha_icmp
+xicmp vdd dvdd 0 vcm sp sn ibc clk cmp sukha_icmp
 xdac vdd 0 vbnd vcm t4 t3 t2 t1 t0 u3 u2 u1 u0 rp fp rn fn rpd rnd fpd fnd sukha_dac
 ccmp cmp 0 10f
 vpo vdd vddo 0
