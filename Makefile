@@ -115,7 +115,7 @@ thd-sweep: rtl layout setup
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := sukha_out
+LAYOUT_CELLS := sukha_out sukha_icmp
 
 .PHONY: layout layout-plot
 
