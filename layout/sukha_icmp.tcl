@@ -21,6 +21,12 @@ proc tag {name layer x0 y0 x1 y1} {
 
 # Devices
 
+# Resistors stand in the row as name, r, W, L of one segment, segments, and the
+# nets at their ends. The 200 um summing resistor is a snake of eight segments
+# with both ends at the bottom, and the extracted length of its seven bends
+# comes out 3.25 um short, so each segment is drawn 0.41 um long. The Miller
+# resistor is straight, one end up and one down.
+#
 # Every transistor sits in its own guard ring, which ties its body: a P ring to
 # vss, an N ring in its own well to the device's bulk net. The gate contact is
 # on top only, so gates leave upwards and drains, sources and rings downwards.
@@ -71,6 +77,7 @@ set preamp_devices {
     {xpre_load_b n 1 2 pre_b pre_b vss vss}
     {xbalance_src p 5 4 balance pbias vdd vdd}
     {xbalance n 5 4 balance balance vss vss}
+    {xsum_r r 0.35 25.41 8 sum balance}
 }
 
 # The reference mirror and the local diode as A B B A between dummies, so that
@@ -95,6 +102,7 @@ set bias_devices {
     {xamp_load p 4 2 amp_d amp_d vdd vdd}
     {xamp_out p 4 2 reg amp_d vdd vdd}
     {xupcasc p 1 4 upcasc upcasc vdd vdd}
+    {xmiller_r r 0.5 22 1 reg miller}
     {xpcasc p 20 1 sum pcasc sp sp}
     {xncasc p 20 1 sum pcasc copy copy}
 }
@@ -114,14 +122,6 @@ set sense_devices {
     {xcopy_casc_b p 10 1 copy upcasc copymid vdd}
     {xsource_casc_b p 10 1 sn upcasc srcmid vdd}
     {dummy_cascode_right p 10 1 vdd vdd vdd vdd}
-}
-
-# Resistors as name, W, L of one segment, segments, and the nets at their ends.
-# The 200 um summing resistor is a snake of eight segments with both ends at the
-# bottom; the Miller resistor is straight, one end up and one down.
-set resistors {
-    {xsum_r 0.35 25.41 8 sum balance}
-    {xmiller_r 0.5 22 1 reg miller}
 }
 
 # MIM capacitors as name, side, top plate net, bottom plate net
@@ -195,6 +195,7 @@ set row_half 13.4
 # pins: list of {net channel x y} with y the pad's end that faces the channel
 set pins {}
 set placed {}
+set placed_resistors {}
 set cursor 0.0
 
 proc add_pin {net channel x y} {
@@ -216,8 +217,8 @@ proc place_mos {entry} {
 }
 
 proc place_resistor {entry} {
-    global cursor device_gap
-    lassign $entry name w l segments top_net bottom_net
+    global cursor device_gap placed_resistors
+    lassign $entry name type w l segments top_net bottom_net
     set cell [resistor_cell $name $w $l $segments]
     set span [expr {$segments * $w + ($segments - 1) * 0.48}]
     set half [expr {$span / 2.0 + 0.46}]
@@ -226,7 +227,7 @@ proc place_resistor {entry} {
     box [on_grid $x]um 0um [on_grid $x]um 0um
     getcell $cell child 0 0
     set cursor [expr {$x + $half + $device_gap}]
-    return $x
+    lappend placed_resistors [list $name $w $l $segments $top_net $bottom_net $x]
 }
 
 load sukha_icmp_placed
@@ -234,13 +235,13 @@ foreach group [list $clock_devices $latch_devices $hold_devices $preamp_devices 
         $reference_devices $bias_devices $sense_devices] {
     lappend group_x $cursor
     foreach entry $group {
-        place_mos $entry
+        if {[lindex $entry 1] eq "r"} {
+            place_resistor $entry
+        } else {
+            place_mos $entry
+        }
     }
     set cursor [expr {$cursor + $group_gap - $device_gap}]
-}
-set resistor_x {}
-foreach entry $resistors {
-    lappend resistor_x [place_resistor $entry]
 }
 set row_right [expr {$cursor - $device_gap}]
 
@@ -283,8 +284,8 @@ foreach device $placed {
 }
 
 # Resistor ends. The snake's ends are bare li, so they get mcon and metal1 here.
-foreach entry $resistors x $resistor_x {
-    lassign $entry name w l segments first_net second_net
+foreach entry $placed_resistors {
+    lassign $entry name w l segments first_net second_net x
     if {$segments > 1} {
         set span [expr {$segments * $w + ($segments - 1) * 0.48}]
         set bottom [expr {-$l / 2.0}]
@@ -336,13 +337,41 @@ foreach cap $cap_pins {
     dict set in_channel $bottom_net high 1
 }
 
+# A column stands at the middle of its net's pins, moved right where it would
+# meet another column or a capacitor's metal4.
 set column_pitch 1.2
-set column_x [expr {$row_right + 2.0}]
+set blocked {}
+foreach cap $cap_pins {
+    lassign $cap name side top_net bottom_net x
+    lappend blocked [expr {$x - 0.73}] [expr {$x + $side / 2.0 + 0.67}]
+}
+set wanted {}
 dict for {net channels} $in_channel {
     if {[dict exists $channels low] && [dict exists $channels high]} {
-        dict set column $net $column_x
-        set column_x [expr {$column_x + $column_pitch}]
+        set xs {}
+        foreach pin $pins {
+            if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 2]}
+        }
+        set xs [lsort -real $xs]
+        lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
     }
+}
+set column {}
+set taken {}
+foreach entry [lsort -real -index 1 $wanted] {
+    lassign $entry net x
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach other [concat $blocked $taken] {
+            if {abs($x - $other) < $column_pitch - 0.01} {
+                set x [expr {$other + $column_pitch}]
+                set moved 1
+            }
+        }
+    }
+    dict set column $net $x
+    lappend taken $x
 }
 
 proc span_of {net channel} {
