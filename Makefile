@@ -131,7 +131,7 @@ layout:
 # Pictures of the drawn blocks for the documents, not part of make test
 layout-plot: layout
 	@for cell in $(LAYOUT_CELLS); do \
-	    $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	    $(PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
 # Datasheet figures, outside CI. Each bench runs once at tt through signoff, on the

@@ -1,4 +1,4 @@
-"""Renders the drawn sukha_out core from its GDS into a small PNG for the documents.
+"""Renders a drawn block from its GDS into a small PNG for the documents.
 
 The picture is generated: rerun `make layout-plot` after the layout changes.
 """
