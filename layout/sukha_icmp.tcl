@@ -184,170 +184,117 @@ dict set half_height p 1.31
 
 # Floorplan
 
-# Devices stand in one row, centred on y = 0. The routing channel for drains,
-# sources and rings runs below the row on metal3, the one for gates above it.
-# Nets that need both meet on metal4 columns right of the row, and the
-# capacitors sit above the gate channel.
+# Devices stand in two bands of one row each. Every band has a routing channel
+# for drains, sources and rings below its row on metal3, and one for gates
+# above it. Nets that reach more than one channel meet on metal4 columns, and
+# the capacitors sit above the upper band's gate channel.
+set bands [list \
+    [list $clock_devices $latch_devices $hold_devices $preamp_devices] \
+    [list $sense_devices $bias_devices $reference_devices]]
 set device_gap 2.5
 set group_gap 4.0
 set row_half 13.4
+set track_pitch 0.9
+set channel_gap 1.5
+set band_gap 1.5
 
-# pins: list of {net channel x y} with y the pad's end that faces the channel
+# Pins are {net channel x y}, with y from the band's centre to the end of the
+# pad that faces the channel.
 set pins {}
-set placed {}
-set placed_resistors {}
-set cursor 0.0
+set devices {}
+set resistor_list {}
 
 proc add_pin {net channel x y} {
     global pins
     lappend pins [list $net $channel $x $y]
 }
 
-proc place_mos {entry} {
-    global cursor device_gap shift gate_above half_width placed
-    lassign $entry name type w l drain gate source bulk
-    set half [expr {$l / 2.0 + [dict get $half_width $type]}]
-    set x [expr {$cursor + $half}]
-    set cell [mos_cell $type $w $l]
-    load sukha_icmp_placed
-    box [on_grid $x]um 0um [on_grid $x]um 0um
-    getcell $cell child 0 0
-    lappend placed [list $name $type $w $l $x $drain $gate $source $bulk]
-    set cursor [expr {$x + $half + $device_gap}]
-}
-
-proc place_resistor {entry} {
-    global cursor device_gap placed_resistors
-    lassign $entry name type w l segments top_net bottom_net
-    set cell [resistor_cell $name $w $l $segments]
-    set span [expr {$segments * $w + ($segments - 1) * 0.48}]
-    set half [expr {$span / 2.0 + 0.46}]
-    set x [expr {$cursor + $half}]
-    load sukha_icmp_placed
-    box [on_grid $x]um 0um [on_grid $x]um 0um
-    getcell $cell child 0 0
-    set cursor [expr {$x + $half + $device_gap}]
-    lappend placed_resistors [list $name $w $l $segments $top_net $bottom_net $x]
-}
-
-load sukha_icmp_placed
-foreach group [list $clock_devices $latch_devices $hold_devices $preamp_devices \
-        $reference_devices $bias_devices $sense_devices] {
-    lappend group_x $cursor
-    foreach entry $group {
-        if {[lindex $entry 1] eq "r"} {
-            place_resistor $entry
-        } else {
-            place_mos $entry
+# Positions along each band
+set band_right {}
+foreach band $bands band_index {0 1} {
+    set cursor 0.0
+    foreach group $band {
+        foreach entry $group {
+            if {[lindex $entry 1] eq "r"} {
+                lassign $entry name type w l segments first_net second_net
+                set span [expr {$segments * $w + ($segments - 1) * 0.48}]
+                set half [expr {$span / 2.0 + 0.46}]
+                lappend resistor_list [list $name $w $l $segments $first_net $second_net \
+                    [expr {$cursor + $half}] $band_index]
+            } else {
+                lassign $entry name type w l
+                set half [expr {$l / 2.0 + [dict get $half_width $type]}]
+                lappend devices [concat $entry [expr {$cursor + $half}] $band_index]
+            }
+            set cursor [expr {$cursor + 2.0 * $half + $device_gap}]
         }
+        set cursor [expr {$cursor + $group_gap - $device_gap}]
     }
-    set cursor [expr {$cursor + $group_gap - $device_gap}]
-}
-set row_right [expr {$cursor - $device_gap}]
-
-# The rest is painted flat, because vias that land on a device's contacts from
-# another cell break Magic's rules on contacts between cells.
-load sukha_icmp_placed
-flatten sukha_icmp_flat
-load sukha_icmp_flat
-
-# Pads
-
-# A via1 on a device's metal1 with a metal2 strap towards the channel. Drain,
-# source and ring vias sit at the lower end of their stripes, gate vias on the
-# gate contact.
-proc down_pad {x y} {
-    area metal1 [expr {$x - 0.16}] [expr {$y - 0.05}] [expr {$x + 0.16}] [expr {$y + 0.31}]
-    area via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.26}]
-    area metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + 0.31}]
-    return $y
+    lappend band_right [expr {$cursor - $group_gap}]
 }
 
-proc up_pad {x y} {
-    area metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    area via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    area metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    return [expr {$y + 0.13}]
-}
+# Pins
 
-foreach device $placed {
-    lassign $device name type w l x drain gate source bulk
+foreach device $devices {
+    lassign $device name type w l drain gate source bulk x band
     set offset [dict get $shift $type]
     set stripe [expr {$l / 2.0 + 0.145}]
     set ring [expr {$l / 2.0 + 0.815}]
     set low [expr {-$w / 2.0 - $offset + 0.06}]
-    add_pin $drain low [expr {$x - $stripe}] [down_pad [expr {$x - $stripe}] $low]
-    add_pin $source low [expr {$x + $stripe}] [down_pad [expr {$x + $stripe}] $low]
-    add_pin $bulk low [expr {$x - $ring}] [down_pad [expr {$x - $ring}] [expr {-$w / 2.0 - 0.45}]]
-    set gate_y [expr {$w / 2.0 - $offset + [dict get $gate_above $type]}]
-    add_pin $gate high $x [up_pad $x $gate_y]
+    add_pin $drain low$band [expr {$x - $stripe}] $low
+    add_pin $source low$band [expr {$x + $stripe}] $low
+    add_pin $bulk low$band [expr {$x - $ring}] [expr {-$w / 2.0 - 0.45}]
+    add_pin $gate high$band $x [expr {$w / 2.0 - $offset + [dict get $gate_above $type]}]
 }
-
-# Resistor ends. The snake's ends are bare li, so they get mcon and metal1 here.
-foreach entry $placed_resistors {
-    lassign $entry name w l segments first_net second_net x
+foreach resistor $resistor_list {
+    lassign $resistor name w l segments first_net second_net x band
     if {$segments > 1} {
         set span [expr {$segments * $w + ($segments - 1) * 0.48}]
-        set bottom [expr {-$l / 2.0}]
         foreach net [list $first_net $second_net] side {-1 1} {
-            set end [expr {$x + $side * ($span / 2.0 - $w / 2.0)}]
-            area metal1 [expr {$end - 0.175}] [expr {$bottom + 0.05}] [expr {$end + 0.175}] [expr {$bottom + 2.11}]
-            area viali [expr {$end - 0.085}] [expr {$bottom + 0.2}] [expr {$end + 0.085}] [expr {$bottom + 1.96}]
-            area via1 [expr {$end - 0.13}] [expr {$bottom + 0.1}] [expr {$end + 0.13}] [expr {$bottom + 0.36}]
-            area metal2 [expr {$end - 0.16}] [expr {$bottom + 0.1}] [expr {$end + 0.16}] [expr {$bottom + 0.36}]
-            add_pin $net low $end [expr {$bottom + 0.1}]
+            add_pin $net low$band [expr {$x + $side * ($span / 2.0 - $w / 2.0)}] [expr {-$l / 2.0 + 0.1}]
         }
     } else {
         set end [expr {$l / 2.0 + 2.05}]
-        area via1 [expr {$x - 0.13}] [expr {$end - 0.31}] [expr {$x + 0.13}] [expr {$end - 0.05}]
-        area metal2 [expr {$x - 0.16}] [expr {$end - 0.31}] [expr {$x + 0.16}] [expr {$end - 0.05}]
-        add_pin $first_net high $x [expr {$end - 0.05}]
-        area via1 [expr {$x - 0.13}] [expr {-$end + 0.05}] [expr {$x + 0.13}] [expr {-$end + 0.31}]
-        area metal2 [expr {$x - 0.16}] [expr {-$end + 0.05}] [expr {$x + 0.16}] [expr {-$end + 0.31}]
-        add_pin $second_net low $x [expr {-$end + 0.05}]
+        add_pin $first_net high$band $x [expr {$end - 0.05}]
+        add_pin $second_net low$band $x [expr {-$end + 0.05}]
     }
 }
 
-# Capacitors
-
-# Each capacitor's top plate and bottom plate leave downwards on metal4 to the
-# gate channel. The generator puts the bottom plate's metal4 on the right.
-set track_pitch 0.9
-set channel_gap 1.5
-set cap_x [lindex $group_x 3]
+# Capacitors, over the right end of the upper band. The generator puts the
+# bottom plate's metal4 on the right; both plates leave downwards on metal4 to
+# the upper gate channel.
 set cap_gap 4.0
+set cap_width 0.0
+foreach entry $capacitors {
+    set cap_width [expr {$cap_width + [lindex $entry 1] + 1.86 + $cap_gap}]
+}
+set cap_x [expr {[lindex $band_right 0] - $cap_width + $cap_gap}]
 set cap_pins {}
 foreach entry $capacitors {
     lassign $entry name side top_net bottom_net
-    lappend cap_pins [list $name $side $top_net $bottom_net [expr {$cap_x + $side / 2.0 + 0.93}]]
+    set x [expr {$cap_x + $side / 2.0 + 0.93}]
+    lappend cap_pins [list $name $side $top_net $bottom_net $x]
+    lappend pins [list $top_net high0 [expr {$x - 0.73}] cap]
+    lappend pins [list $bottom_net high0 [expr {$x + $side / 2.0 + 0.67}] cap]
     set cap_x [expr {$cap_x + $side + 1.86 + $cap_gap}]
 }
 
-# Tracks
+# Columns
 
-# The nets of each channel are packed onto tracks from the row outwards, left
-# edge first. A net with pins in both channels also reaches its metal4 column.
+# A column stands at the middle of its net's pins, moved right where it would
+# meet another column or a capacitor's metal4.
 foreach pin $pins {
     lassign $pin net channel x y
     dict set in_channel $net $channel 1
 }
-foreach cap $cap_pins {
-    lassign $cap name side top_net bottom_net x
-    dict set in_channel $top_net high 1
-    dict set in_channel $bottom_net high 1
-}
-
-# A column stands at the middle of its net's pins, moved right where it would
-# meet another column or a capacitor's metal4.
 set column_pitch 1.2
 set blocked {}
-foreach cap $cap_pins {
-    lassign $cap name side top_net bottom_net x
-    lappend blocked [expr {$x - 0.73}] [expr {$x + $side / 2.0 + 0.67}]
+foreach pin $pins {
+    if {[lindex $pin 3] eq "cap"} {lappend blocked [lindex $pin 2]}
 }
 set wanted {}
 dict for {net channels} $in_channel {
-    if {[dict exists $channels low] && [dict exists $channels high]} {
+    if {[dict size $channels] > 1} {
         set xs {}
         foreach pin $pins {
             if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 2]}
@@ -374,35 +321,31 @@ foreach entry [lsort -real -index 1 $wanted] {
     lappend taken $x
 }
 
+# Tracks
+
+# The nets of each channel are packed onto tracks from the row outwards, left
+# edge first, with each net's span reaching its column.
 proc span_of {net channel} {
-    global pins cap_pins column
+    global pins column
     set xs {}
     foreach pin $pins {
         lassign $pin pin_net pin_channel x y
         if {$pin_net eq $net && $pin_channel eq $channel} {lappend xs $x}
-    }
-    if {$channel eq "high"} {
-        foreach cap $cap_pins {
-            lassign $cap name side top_net bottom_net x
-            if {$top_net eq $net} {lappend xs [expr {$x - 0.73}]}
-            if {$bottom_net eq $net} {lappend xs [expr {$x + $side / 2.0 + 0.67}]}
-        }
     }
     if {[dict exists $column $net]} {lappend xs [dict get $column $net]}
     set xs [lsort -real $xs]
     return [list [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}]]
 }
 
-foreach channel {low high} {
+foreach channel {high0 low0 high1 low1} {
     set spans {}
     dict for {net channels} $in_channel {
         if {[dict exists $channels $channel]} {
             lappend spans [concat $net [span_of $net $channel]]
         }
     }
-    set spans [lsort -real -index 1 $spans]
     set track_ends {}
-    foreach span $spans {
+    foreach span [lsort -real -index 1 $spans] {
         lassign $span net left right
         set index 0
         while {$index < [llength $track_ends] && [lindex $track_ends $index] > $left - 0.8} {
@@ -413,68 +356,173 @@ foreach channel {low high} {
         } else {
             lset track_ends $index $right
         }
-        set y [expr {$row_half + $channel_gap + $index * $track_pitch}]
-        if {$channel eq "low"} {set y [expr {-$y}]}
-        dict set track $net $channel [list $y $left $right]
-        area metal3 $left [expr {$y - 0.24}] $right [expr {$y + 0.24}]
+        dict set track_index $net $channel [list $index $left $right]
     }
     dict set track_count $channel [llength $track_ends]
 }
 
-# Straps from the pads to their tracks, via2 on the track
+# Band centres: the upper band at y = 0, the lower one below both channels
+# that face each other
+proc channel_depth {channel} {
+    global row_half channel_gap track_pitch track_count
+    return [expr {$row_half + $channel_gap + ([dict get $track_count $channel] - 1) * $track_pitch}]
+}
+set band_y [list 0.0 [expr {-[channel_depth low0] - $band_gap - [channel_depth high1]}]]
+
+proc track_y {net channel} {
+    global band_y row_half channel_gap track_pitch track_index
+    set band [string index $channel end]
+    set index [lindex [dict get $track_index $net $channel] 0]
+    set distance [expr {$row_half + $channel_gap + $index * $track_pitch}]
+    if {[string match low* $channel]} {set distance [expr {-$distance}]}
+    return [expr {[lindex $band_y $band] + $distance}]
+}
+
+# Placement
+
+load sukha_icmp_placed
+foreach device $devices {
+    lassign $device name type w l drain gate source bulk x band
+    set cell [mos_cell $type $w $l]
+    load sukha_icmp_placed
+    box [on_grid $x]um [on_grid [lindex $band_y $band]]um [on_grid $x]um [on_grid [lindex $band_y $band]]um
+    getcell $cell child 0 0
+}
+foreach resistor $resistor_list {
+    lassign $resistor name w l segments first_net second_net x band
+    set cell [resistor_cell $name $w $l $segments]
+    load sukha_icmp_placed
+    box [on_grid $x]um [on_grid [lindex $band_y $band]]um [on_grid $x]um [on_grid [lindex $band_y $band]]um
+    getcell $cell child 0 0
+}
+set cap_bottom [expr {[channel_depth high0] + 2.3}]
+foreach cap $cap_pins {
+    lassign $cap name side top_net bottom_net x
+    set cell [capacitor_cell $side]
+    load sukha_icmp_placed
+    set y [expr {$cap_bottom + $side / 2.0 + 0.2}]
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $cell child 0 0
+}
+
+# The rest is painted flat, because vias that land on a device's contacts from
+# another cell break Magic's rules on contacts between cells.
+load sukha_icmp_placed
+flatten sukha_icmp
+load sukha_icmp
+
+# Pads
+
+# A via1 on a device's metal1 with metal2 over it. Drain, source and ring vias
+# sit at the lower end of their stripes, gate vias on the gate contact.
+proc down_pad {x y} {
+    area metal1 [expr {$x - 0.16}] [expr {$y - 0.05}] [expr {$x + 0.16}] [expr {$y + 0.31}]
+    area via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.26}]
+    area metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + 0.31}]
+}
+
+proc up_pad {x y} {
+    area metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    area via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    area metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+foreach device $devices {
+    lassign $device name type w l drain gate source bulk x band
+    set centre [lindex $band_y $band]
+    set offset [dict get $shift $type]
+    set stripe [expr {$l / 2.0 + 0.145}]
+    set ring [expr {$l / 2.0 + 0.815}]
+    set low [expr {$centre - $w / 2.0 - $offset + 0.06}]
+    down_pad [expr {$x - $stripe}] $low
+    down_pad [expr {$x + $stripe}] $low
+    down_pad [expr {$x - $ring}] [expr {$centre - $w / 2.0 - 0.45}]
+    up_pad $x [expr {$centre + $w / 2.0 - $offset + [dict get $gate_above $type]}]
+}
+
+# Resistor ends. The snake's ends are bare li, so they get mcon and metal1 here.
+foreach resistor $resistor_list {
+    lassign $resistor name w l segments first_net second_net x band
+    set centre [lindex $band_y $band]
+    if {$segments > 1} {
+        set span [expr {$segments * $w + ($segments - 1) * 0.48}]
+        set bottom [expr {$centre - $l / 2.0}]
+        foreach side {-1 1} {
+            set end [expr {$x + $side * ($span / 2.0 - $w / 2.0)}]
+            area metal1 [expr {$end - 0.175}] [expr {$bottom + 0.05}] [expr {$end + 0.175}] [expr {$bottom + 2.11}]
+            area viali [expr {$end - 0.085}] [expr {$bottom + 0.2}] [expr {$end + 0.085}] [expr {$bottom + 1.96}]
+            area via1 [expr {$end - 0.13}] [expr {$bottom + 0.1}] [expr {$end + 0.13}] [expr {$bottom + 0.36}]
+            area metal2 [expr {$end - 0.16}] [expr {$bottom + 0.1}] [expr {$end + 0.16}] [expr {$bottom + 0.36}]
+        }
+    } else {
+        set end [expr {$l / 2.0 + 2.05}]
+        foreach y [list [expr {$centre + $end - 0.31}] [expr {$centre - $end + 0.05}]] {
+            area via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.26}]
+            area metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + 0.26}]
+        }
+    }
+}
+
+# Tracks, and straps from the pads with via2 on the track
+dict for {net channels} $track_index {
+    dict for {channel entry} $channels {
+        lassign $entry index left right
+        set y [track_y $net $channel]
+        area metal3 $left [expr {$y - 0.24}] $right [expr {$y + 0.24}]
+    }
+}
+
 foreach pin $pins {
     lassign $pin net channel x y
-    set track_y [lindex [dict get $track $net $channel] 0]
-    if {$channel eq "low"} {
-        area metal2 [expr {$x - 0.16}] [expr {$track_y - 0.24}] [expr {$x + 0.16}] [expr {$y + 0.05}]
+    if {$y eq "cap"} continue
+    set centre [lindex $band_y [string index $channel end]]
+    set y [expr {$centre + $y}]
+    set track [track_y $net $channel]
+    if {[string match low* $channel]} {
+        area metal2 [expr {$x - 0.16}] [expr {$track - 0.24}] [expr {$x + 0.16}] [expr {$y + 0.05}]
     } else {
-        area metal2 [expr {$x - 0.16}] [expr {$y - 0.05}] [expr {$x + 0.16}] [expr {$track_y + 0.24}]
+        area metal2 [expr {$x - 0.16}] [expr {$y - 0.05}] [expr {$x + 0.16}] [expr {$track + 0.24}]
     }
-    area metal2 [expr {$x - 0.24}] [expr {$track_y - 0.24}] [expr {$x + 0.24}] [expr {$track_y + 0.24}]
-    area via2 [expr {$x - 0.14}] [expr {$track_y - 0.14}] [expr {$x + 0.14}] [expr {$track_y + 0.14}]
+    area metal2 [expr {$x - 0.24}] [expr {$track - 0.24}] [expr {$x + 0.24}] [expr {$track + 0.24}]
+    area via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]
 }
 
-# Columns between the two channels
+# Columns, with via3 on each of their net's tracks
+proc via3_pad {x y} {
+    area metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    area via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 dict for {net x} $column {
-    set low_y [lindex [dict get $track $net low] 0]
-    set high_y [lindex [dict get $track $net high] 0]
-    area metal4 [expr {$x - 0.3}] [expr {$low_y - 0.3}] [expr {$x + 0.3}] [expr {$high_y + 0.3}]
-    foreach y [list $low_y $high_y] {
-        area metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        area via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    set ys {}
+    dict for {channel entry} [dict get $track_index $net] {
+        set y [track_y $net $channel]
+        lappend ys $y
+        via3_pad $x $y
     }
+    set ys [lsort -real $ys]
+    area metal4 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
 }
 
-# Capacitors above the gate channel, each plate down to its track
-set cap_bottom [expr {$row_half + $channel_gap + [dict get $track_count high] * $track_pitch + 2.0}]
+# Capacitor plates down to their tracks
 foreach cap $cap_pins {
     lassign $cap name side top_net bottom_net x
     set y [expr {$cap_bottom + $side / 2.0 + 0.2}]
-    set cell [capacitor_cell $side]
-    load sukha_icmp_flat
-    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    getcell $cell child 0 0
-    load sukha_icmp_flat
     foreach net [list $top_net $bottom_net] plate_x [list [expr {$x - 0.73}] [expr {$x + $side / 2.0 + 0.67}]] \
-            plate_y [list [expr {$y - $side / 2.0 + 0.3}] [expr {$y - $side / 2.0}]] half [list 0.3 0.24] {
-        set track_y [lindex [dict get $track $net high] 0]
-        area metal4 [expr {$plate_x - $half}] [expr {$track_y - 0.3}] [expr {$plate_x + $half}] $plate_y
-        area metal3 [expr {$plate_x - 0.3}] [expr {$track_y - 0.3}] [expr {$plate_x + 0.3}] [expr {$track_y + 0.3}]
-        area via3 [expr {$plate_x - 0.16}] [expr {$track_y - 0.16}] [expr {$plate_x + 0.16}] [expr {$track_y + 0.16}]
+            plate_y [list [expr {$y - $side / 2.0 + 0.3}] [expr {$y - $side / 2.0}]] half {0.3 0.24} {
+        set track [track_y $net high0]
+        area metal4 [expr {$plate_x - $half}] [expr {$track - 0.3}] [expr {$plate_x + $half}] $plate_y
+        via3_pad $plate_x $track
     }
 }
 
-# Ports, on each port's track at its left end
+# Ports, each on one of its tracks at the track's left end
 foreach port {vdd dvdd vss vcm sp sn ibc clk cmp} {
-    set channels [dict get $track $port]
-    set channel [expr {[dict exists $channels low] ? "low" : "high"}]
-    lassign [dict get $channels $channel] y left right
+    set channel [lindex [dict keys [dict get $track_index $port]] 0]
+    lassign [dict get $track_index $port $channel] index left right
+    set y [track_y $port $channel]
     tag $port metal3 $left [expr {$y - 0.24}] [expr {$left + 0.4}] [expr {$y + 0.24}]
 }
 
-# The capacitors came in as cells, so the cell is flattened once more before writing
-load sukha_icmp_flat
-flatten sukha_icmp
-load sukha_icmp
 gds write $build_dir/sukha_icmp.gds
 quit -noprompt
