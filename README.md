@@ -13,10 +13,13 @@ the pair's drains sit. So the current holds when the supply or the die temperatu
 While the DAC ramps up at a wake the copies are plain diodes, and the loops take over at the ramp's last step.
 Mismatch between the replica and the arrays still moves the current, so on its first wake after reset the driver
 measures it with 1:100 sense units in both arrays, compares their mean with the 10 uA reference, and trims
-the replica current with a 5-bit successive-approximation search. The sense units and the replica units
+the replica current with a 5-bit successive-approximation search. The comparator's reference mirror sits beside its own copy of
+the vbn diode, which sukha_bias feeds with 20 uA on the pin ibc, so the threshold rests on a match inside the
+comparator and not on one across the die. The sense units and the replica units
 share their array's supply pin and well, so a drop in the board's array supply path moves all three alike.
-Every device is a 5 V g5v0d10v5 transistor or a kit passive of sky130A. The output core sukha_out is drawn
-in Magic and is simulated from its extracted netlist.
+Every device is a 5 V g5v0d10v5 transistor or a kit passive of sky130A. The output core sukha_out and the
+comparator sukha_icmp are drawn in Magic. sukha_out is simulated from its extracted netlist in every bench,
+and sukha_icmp in the bench of its own configuration, signoff/sukha_icmp.toml.
 
 The driver keeps the jack quiet through every change of mode. From vdd = 0, and whenever rst_n or the
 enable pin en is low, the standby block sukha_sby holds both output arrays off at their gates, the input is
@@ -138,6 +141,7 @@ since the logic's outputs can't rise above its own supply while it ramps (benche
 | remute | the core with the logic's outputs driven from sources, a trim search with the transistor comparator, then operation at that code from its operating point and a re-mute at 2.5 us, as a sleep or a reset in operation begins, into 32 ohm \|\| 100 pF | code_trim, hold_start_uv, hold_mv, out_step_mv |
 | sn_loop | sukha_bias and sukha_icmp with sense units at 10 uA, the sn regulation loop opened at its amplifier's gate on a copy of the netlist, loop gain by Tian's double injection | pm_deg, ugf_mhz, dc_gain_db |
 | array (signoff/sukha_out.toml) | the extracted sukha_out in the core with every other block from its schematic, operating point in operation (released, ramp at its top step, unmuted) at the nominal code and zero input | p_ratio_pct, n_ratio_pct, p_ratio_err_pct, n_ratio_err_pct, p_array_ma, n_array_ma, sp_out_mv, sn_out_mv, out_mv |
+| threshold (signoff/sukha_icmp.toml) | the extracted sukha_icmp on the sense units of the extracted sukha_out, in the muted driver at the nominal code with every other block from its schematic; a bisection of an extra replica current sunk from rpd and sourced into rnd, each trial latched on the first falling clock edge, with the threshold read as sp + sn on the ammeters on either side of the flip | threshold_ua, threshold_error_pct, trim_ua |
 | rtl | the Icarus bench of sukha_cal around a model of the analog side | failures, unknowns |
 | model | its own block decks on the driver's core (the latched comparator, the trim DAC, the output stage against its replica current), the model's calibration from them, the whole driver's calibration with the logic in the loop as the startup bench runs it, and operating points at the code it found with the supply and temperature moved; at the corners alone also THD and noise (doc/model.rst) | iq_error_pct, iq_model_ma, iq_core_ma, code_model, code_core, code_distance, iq_held_ma, iq_hold_ma, iq_hold_change_pct, iq_supply_change_pct, threshold_ua, gain_p, gain_n, ratio_p, ratio_n, thd_db, h2_db to h10_db, loop_2k_db to loop_10k_db, vn_model_uvrms, vn_channel_uvrms |
 | flow | sukha_cal through the OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | slack_ns, violations |
@@ -205,7 +209,7 @@ the jack. In standby the input may carry a signal, which the break keeps off the
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit per leaf block, and sukha_core.spice, which wires them |
-| layout/ | the Magic script that draws sukha_out, and the script of its picture |
+| layout/ | the Magic scripts that draw sukha_out and sukha_icmp, and the script of their pictures |
 | rtl/ | the calibration logic sukha_cal in SystemVerilog, and its Icarus bench |
 | benches/ | ngspice benches and the harness that they share |
 | model/ | the error and noise model in Python, with the decks of its block simulations |
@@ -231,7 +235,7 @@ Build everything, run the unit tests and the whole sign-off, and print the pendi
 
     make test
 
-Draw the output core into build/layout, or run the shortest bench of each block at the crossings of the
+Draw the output core and the comparator into build/layout, or run the shortest bench of each block at the crossings of the
 ranges and the modes at the skewed processes and with dvdd late (outside CI, logs in build/crossings):
 
     make layout
