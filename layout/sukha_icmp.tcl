@@ -1,4 +1,4 @@
-# sukha_icmp: comparator, latch and local vbn diode in one row of ringed devices
+# sukha_icmp: comparator, latch and local vbn diode in two bands of ringed devices
 
 set build_dir build/layout
 file mkdir $build_dir
@@ -21,16 +21,16 @@ proc tag {name layer x0 y0 x1 y1} {
 
 # Devices
 
-# Resistors stand in the row as name, r, W, L of one segment, segments, and the
-# nets at their ends. The 200 um summing resistor is a snake of eight segments
-# with both ends at the bottom, and the extracted length of its seven bends
-# comes out 3.25 um short, so each segment is drawn 0.41 um long. The Miller
-# resistor is straight, one end up and one down.
-#
-# Every transistor sits in its own guard ring, which ties its body: a P ring to
-# vss, an N ring in its own well to the device's bulk net. The gate contact is
-# on top only, so gates leave upwards and drains, sources and rings downwards.
+# Every transistor sits in its own guard ring, which ties its body: an NMOS ring
+# to vss, a PMOS ring in its own well to the device's bulk net. The gate contact
+# is on top only, so gates leave upwards and drains, sources and rings downwards.
 # Each entry is name, type, W, L, drain, gate, source, bulk.
+#
+# Resistors stand among them as name, r, W, L of one segment, segments, and the
+# nets at their ends. The 200 um summing resistor is a snake of eight segments
+# with both ends at the bottom. Its seven bends extract 3.25 um short, so each
+# segment is drawn 0.41 um longer. The Miller resistor is straight, with one end
+# up and one down.
 set clock_devices {
     {xclk_n n 1 0.5 clkb clk vss vss}
     {xclk_p p 2 0.5 clkb clk dvdd dvdd}
@@ -179,8 +179,6 @@ dict set gate_above n 0.275
 dict set gate_above p 0.32
 dict set half_width n 1.145
 dict set half_width p 1.29
-dict set half_height n 1.14
-dict set half_height p 1.31
 
 # Floorplan
 
