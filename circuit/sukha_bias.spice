@@ -1,4 +1,4 @@
-* Bias for the signal path: the vbn reference and the folded cascode's PMOS and cascode biases
+* Bias for the signal path and the comparator: the vbn reference, the folded cascode's PMOS and cascode biases, and ibc
 
 .subckt sukha_bias vdd vss iref vbn vbng vbnc vbp vbpc ibc
 
