@@ -52,13 +52,28 @@ main: rtl layout
 	signoff sim signoff/sukha.toml drive --corner tt
 	signoff sim signoff/sukha.toml modes --corner tt
 
-# Every configuration, whole
+# Every configuration, whole: the driver's first, then the drawn blocks' own configurations side by side.
+# Each log is printed once all have ended.
+SIGNOFF_LOGS := build/signoff-logs
+MAIN_CONFIG := signoff/sukha.toml
+BLOCK_CONFIGS = $(filter-out $(MAIN_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl layout setup
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@signoff run $(MAIN_CONFIG) > $(SIGNOFF_LOGS)/sukha.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/sukha.rc; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(MAIN_CONFIG) $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat $(SIGNOFF_LOGS)/$$name.log; \
+	    test "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 test: rtl unit signoff
 	@echo "== signoff/pending"
@@ -113,9 +128,10 @@ thd-sweep: rtl layout setup
 # Drawn blocks, one Magic script each. A block's GDS is removed first, so that a
 # script that stops on an error leaves no stale layout behind for signoff to judge.
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := sukha_out sukha_dac
+LAYOUT_CELLS := sukha_out sukha_dac sukha_icmp
 
 .PHONY: layout layout-plot
 
