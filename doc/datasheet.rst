@@ -13,8 +13,11 @@ stack's gate node), so the current holds when the supply or the die temperature 
 start-up the driver measures the current with 1:100 sense units in both arrays, compares their mean with
 the 10 uA reference, and trims the replica with a 5-bit successive-approximation search, so mismatch
 between the replica and the arrays is calibrated out. Every device is a g5v0d10v5 transistor or a kit
-passive of sky130A. The output core (arrays, sense units, floating pair and replica) is drawn, and its
-figures below come from its extracted layout.
+passive of sky130A. The comparator's reference mirror sits beside its own copy of the vbn diode, which the
+bias block feeds with a current, so the threshold rests on a match inside the comparator. The output core
+(arrays, sense units, floating pair and replica) is drawn, and its figures below come from its extracted
+layout. The trim DAC and the comparator are drawn too, and each is signed off on its extracted layout by a
+configuration of its own; in the figures below they are schematics.
 
 An enable pin and a standby block keep the jack quiet through power-up, standby, wake, sleep and a reset
 in operation. While held, both output arrays are off at their gates, the input is broken at the inn end of
@@ -147,7 +150,9 @@ Electrical characteristics
 
 The figures come from the run of ``signoff run signoff/sukha.toml`` and ``signoff run
 signoff/sukha_out.toml`` that ``.ci/run`` made in a clean clone of commit e4753bc on 2026-12-25, except
-the two THD rows marked as older. Both ended SIGNOFF PASS. The corners are tt (3.3 V, 27 C), ss_cold (ss,
+the two THD rows marked as older. Both ended SIGNOFF PASS. The comparator has since moved onto its local
+vbn diode and the DAC and the comparator were drawn; the run of that state (commit c364a61) met every row
+again, and its figures are in the README's results. The corners are tt (3.3 V, 27 C), ss_cold (ss,
 3.0 V, -20 C, passives high) and ff_hot (ff, 3.6 V, 85 C, passives low). Typical is tt. Where a row sets
 mismatch, the worst is over 5 fixed seeds at both supplies of every corner. "Extracted core" means
 sukha_out from its extracted layout (capacitance only) and every other block from its schematic. The load

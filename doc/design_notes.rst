@@ -517,3 +517,89 @@ A code apart at ss_cold sample 1
   cause, not yet shown, is settling: each trial of the search latches half a clock after its bit is set,
   and with the drain loops in charge fp must follow rp through the fp loop, which the step tests show
   settling in about 0.5 to 1 us, where the diode followed at once. The run left it there.
+
+Line drive into cable capacitance
+---------------------------------
+
+A line output with a few metres of cable sees 10 kohm || 1 nF. The loop as built keeps about 24 degrees
+there at ff_hot (13 muted). A cascoded Miller compensation was built and drawn, reviewed four times, and run
+whole, and the run failed: it is not in the circuits, and the notes below are what the next attempt starts
+from. The whole run of `.ci/run` on that design (commit 0b37cbf, the OTA, comparator and DAC as schematics
+in the driver's benches) took 33 min 52 s and missed pop_sleep (10.4 to 19.0 mV, every corner, worst
+ss_cold), pop_reset (10.4 to 16.0 mV), and at ss_cold sample 2 model_iq (5.50%), model_code (2 codes: the
+driver's search ended at code 15, the model at 17) and iq_hold_change (5.27%). Every other row was met,
+among them pop 7.06 mV, pop_wake 5.92 mV, pop_standby 8.47 mV, loop_gain_3k and both cable rows. The
+sleep and reset pops come from the moment of hold, when the gate holds snap gp and gn and the cascodes drag
+fold1 and top1, each with 16 pF to out; the code miss fits a search trial that latches before the muted
+loop has settled, which is slower with the new compensation.
+
+Plain Miller compensation runs out
+  Into 10 kohm || 1 nF the loop bench at ff_hot read 23.7 degrees calibrated and 13 muted. The output
+  stage's idle transconductance is only about 12.5 mS, so 1 nF puts a pole near 2 MHz, while the line-load
+  crossover sat at 7.5 MHz. With Miller capacitors at the gates the loop gain into 10 kohm exceeds the one
+  into 32 ohm by (1 + A2) / A2 with A2 = gm2 x 32 ohm, about 3.5, so the 55 dB that the 32 ohm load needs at
+  3 kHz fixes the line crossover near 6 MHz. Scratch decks at ff on the schematics: 8 pF Miller capacitors
+  read 53.2 dB at 3 kHz; an RC from inn to vss lowering the feedback factor above a few hundred kHz gave at
+  most 42 and 26 degrees, since inn's few kohm would need nanofarads; a doubled OTA or a doubled nulling
+  resistor moved the 1 nF margin by 0 to 4 degrees.
+
+Cascoded Miller compensation
+  Each capacitor feeds the source of its output cascode (fold1 and top1), so the arrays' several pF
+  of gate no longer share the compensation current, the cable's pole moves up by about Cc/C1, and the
+  32 ohm loop gain goes as gm1 / (Cc + C1/A2), which a larger Cc barely moves. Scratch decks at ff: 8 pF
+  gave 46.6 degrees calibrated and 27.6 muted at 56.6 dB; 16 pF 58.4 muted at 53.9 dB; 16 pF with the
+  pair at 180 uA gave 53.3 muted at 55.7 dB. A series resistor in the capacitor's branch cost margin.
+
+A tail that set 240 uA
+  A first try at more tail headroom drew the tail W 720 at L 4, which mirrors 24 times the vbp diode and
+  not 18. The pair then took 120 uA a side out of the sinks' 132 uA, the cascode branches were starved and
+  the loop bench at ff_hot read 1.73 mA at code 0 against 0.72. The tail went back to W 540, and the pair
+  to W 520, which keeps its VSG where 68 uA in W 400 had it.
+
+The extracted core cost the muted margin
+  On the extracted output core the muted cable margin at ff_hot fell from 51 to 53 degrees (schematic
+  scratch decks) to 38.9 (pair W 520) and 41.7 (W 400). In the mute, the units of Rin between the tap and inn
+  lie across Rf, and the hold capacitor makes a doublet in the feedback factor near 1 MHz. Loop bench at
+  ff_hot on the extracted core: the tap two units from inn alone 46.5 degrees, the tap three units 47.7,
+  Rg halved 38.0 (the doublet moved up), the tap two units with 60 pF of hold 51.7 and with 80 pF 54.6.
+  The design tapped Rin two units from inn, with 80 pF of hold and 80 pF of split.
+
+The OTA's held state
+  The compensation nodes float while the stage is held. At ff_hot the power-up pop was 13.2 mV: at rel
+  gp sagged to 2.7 V for about 1 us while top1 climbed its 16 pF, and the PMOS array conducted. Power-up
+  into standby read 12.8 mV into 10 kohm and the standby feedthrough 1.50 mV, through the pair's drain
+  capacitance onto the floating fold1. Ties of top1 and fold1 to the rails fixed the power-up pop (1.5 mV)
+  and the feedthrough (0.06 mV) but put 20.7 mV into 10 kohm at power-up into standby, since the NMOS and
+  PMOS ties close at different supplies on the ramp. Ties to vcm move no charge on the ramp, since out
+  sits there too, and a late hold on gp keeps gp up until top1 is at its level: power-up 5.6 mV, standby
+  6.7 mV, feedthrough 0.50 mV at ff_hot. Closed at once in a sleep, the ties pulled top1 and fold1 to vcm
+  through the still-conducting cascodes and 124 mV reached out, so they were made to close through a
+  slow gate about 1.5 us after hold, and the mirror's gate went to vdd while held (without it the mirror drove
+  60 uA through top1's tie into the vcm pin).
+
+The drawn blocks in the driver's benches
+  In that design the OTA was drawn as well (units with dummies, 124 devices against 18 in the schematic).
+  With sukha_ota, sukha_icmp and sukha_dac simulated from their extracted netlists beside sukha_out, a
+  16 us start-up transient of the whole driver at tt (scratch copy of the startup bench, one ngspice process
+  on a quiet machine) took 44.3 s against 29.3 s with sukha_out alone extracted: 38.6 s with the DAC back
+  on its schematic and 40.7 s with the OTA back on its schematic. The extracted DAC carries 292 devices and
+  1316 capacitors. A whole run of `.ci/run` with all four extracted was stopped after 27 minutes with the
+  model's sampled runs still going. The driver's benches therefore simulate the comparator and the DAC from
+  their schematics, and each drawn block is signed off on its extracted netlist by its own configuration,
+  with the driver's other blocks around it. A netlist of the project's own for each drawn block, with its
+  parallel units merged and its dummies dropped, which signoff accepts when it matches the schematic and
+  holds at least half of Magic's capacitance, is the step that would bring the drawn blocks into the
+  driver's benches within the run's time. Run beside the driver's configuration at a lower priority, the
+  DAC's own bench (32 operating points a corner, each with gmin stepping) ran past 25 minutes, so the
+  drawn blocks' configurations run after the driver's, side by side.
+
+The reviews of that design
+  One reviewer each, with the specification, the plan and the change, worked cases by hand and with
+  reduced scratch decks. The compensation: the loop gain at 3 kHz stays within 1 dB of its row at ff_hot,
+  the tail keeps 54 mV at ss, 3.0 V with the larger pair (so the pair went to W 520), the capacitors'
+  bottom plates belong on out, and the OTA draws 44 uA more. The mute's tap and 80 pF hold: with vcm
+  undecoupled at ss_cold about 10 mV reaches out at power-up, and a sleep after the supply has moved since
+  the wake jumps hold by a quarter of the move (36 mV into 10 kohm, 26 mV with 40 pF, so that fault is in
+  the circuits as built). The held state: ties to the rails race on the supply ramp; the two late holds
+  from separate chains let go up to 0.5 us apart at the sf and fs crossings; the ties closed at once in a
+  sleep disturb vcm.

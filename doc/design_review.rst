@@ -682,3 +682,50 @@ yet. The last column says what covers each today and what it asks for.
      - medium
      - Partly answered by the design notes' per-corner figures; the runs of F1 to F5 are not made.
      - rows iq_hold, iq_hold_change, iq_supply_change and the mode rows, every corner
+
+Review of the comparator's local diode
+--------------------------------------
+
+The comparator's sources used to gate on vbng, so its 20.3 uA reference rested on a match with the vbn
+diode in sukha_bias across the die. The change feeds a current on a new pin, ibc, into a local copy of the
+vbn diode beside the reference mirror. One reviewer with the specification, the plan and the change (first
+form: ibc from a PMOS on vbp, reusing Xmnp and Xmpd, and a local diode of W 10 L 4) worked cases through it
+by hand and with scratch decks of 60 mismatch copies, before it was built. The built form is the fix of C1
+and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The copies sat at other drain voltages than their diodes (Xmnp at vbp, about 2.0 V, against Xmref's
+       1.07 V; the PMOS copy at vdd - 1.07 V against its diode's 1.28 V), so the threshold moved +2.5% at
+       tt, +1.3% at ss_cold and +3.6% at ff_hot, about 2.2%/V with the supply.
+     - fails a limit
+     - ibc has a stage of its own: 20 uA in two W 10 L 4 units on vbng under a cascode whose gate comes from
+       a stack fed from vbp, into a W 40 L 8 PMOS diode with a matched cascoded copy, into a local diode of
+       two W 10 L 4 units. Scratch decks on the schematic: +0.05% at the three corners, 0.04%/V.
+     - row threshold of signoff/sukha_icmp.toml on the extracted block, every corner; row icmp
+   * - C2
+     - Three mirrors in series spread 1.8% (one sigma) against 0.97% for the one match they replaced.
+     - risks a limit
+     - Larger devices in the new stage. 24 mismatch samples of the schematic chain at tt gave 1.14% against
+       0.86% for the old match on the same samples, still above the aim of about 1%. A 4-unit copy with a
+       2:1 PMOS mirror would give about 1.05% for 20 uA more; not built.
+     - rows iq_cal and model_code, 5 samples a corner; no many-seed run of the threshold alone
+   * - C3
+     - In standby the local node decays slowly (0.37 V 10 us after cut-off at ff_hot), so the comparator's
+       sinks draw nanoamps for a while.
+     - note
+     - None; nanoamps against the standby budget.
+     - row standby current
+   * - C4
+     - The estimated 150 fF of the long wire stayed on vbng, which now carries ibc.
+     - note
+     - Moved onto ibc in sukha_bias (Cwibc); vbng keeps 30 fF for its short run.
+     - startup and modes benches

@@ -50,23 +50,26 @@ rp-fpd stands for the P replica's pins rp, fp, rpd and fpd, and rn-fnd for rn, f
 
 ## Results
 
-The figures below come from the runs of `signoff run signoff/sukha.toml` and `signoff run
-signoff/sukha_out.toml` that `.ci/run` made in a clean clone of commit e4753bc on 2026-12-25, in 27 min 11 s
-on 8 cores. Both ended SIGNOFF PASS, the first with all 37 rows met and nothing pending. "Extracted core"
-means that sukha_out was simulated from its extracted layout (capacitance only) and every other block from
-its schematic. Worst is the worst value over the corners, supplies and mismatch samples that the row sets.
+The figures below come from the runs of `signoff run` on signoff/sukha.toml, signoff/sukha_out.toml,
+signoff/sukha_dac.toml and signoff/sukha_icmp.toml that `.ci/run` made in a clean clone of commit c364a61 on
+2026-12-25, in 31 min 35 s on 8 cores (a model bench of two samples ran beside it for its first 14 minutes).
+All four ended SIGNOFF PASS, the first with all 37 rows met and nothing pending. "Extracted core" means that
+sukha_out was simulated from its extracted layout (capacitance only) and every other block from its
+schematic: the drawn sukha_dac and sukha_icmp are simulated from their extracted layouts only in the
+benches of their own configurations, below. Worst is the worst value over the corners, supplies and
+mismatch samples that the row sets.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 0.934 mA (greatest 1.041) | ss_cold, 3.6 V, sample 2 | met, extracted core |
-| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 85.7 deg | ff_hot | met, extracted core |
-| cal_time, calibration time | at most 40 cycles | 32.89 cycles | ff_hot, 3.0 V, sample 2 | met, extracted core |
+| iq_cal, quiescent current after calibration | 0.85 to 1.15 mA | 1.063 mA (least 0.977) | ss_cold, 3.6 V, sample 5 | met, extracted core |
+| pm, phase margin into 32 ohm \|\| 100 pF | at least 50 deg | 85.6 deg | ff_hot | met, extracted core |
+| cal_time, calibration time | at most 40 cycles | 32.91 cycles | tt, 3.0 V, sample 4 | met, extracted core |
 | thd, THD at 1 kHz, 1.6 Vpp into 32 ohm (model) | at most -60 dB | -82.5 dB | ff_hot | met, model on the extracted core |
 | thd_stretch (model) | at most -70 dB | -82.5 dB | ff_hot | met (stretch) |
 | noise, input-referred, 20 Hz to 20 kHz | at most 12 uVrms | 6.15 uVrms | ff_hot | met, extracted core |
-| idle, supply current at typical | at most 3 mA | 1.39 mA | tt | met, extracted core |
-| model_iq, model against the whole driver's calibration, 5 samples at every corner | at most 5% | 2.58% | ss_cold, sample 1 (codes 16 and 15) | met, model and extracted core |
-| offset, output offset untrimmed | reported | -2.65 to -0.40 mV | every corner, 30 samples | reported, extracted core |
+| idle, supply current at typical | at most 3 mA | 1.43 mA | tt | met, extracted core |
+| model_iq, model against the whole driver's calibration, 5 samples at every corner | at most 5% | 2.59% | ss_cold, sample 3 | met, model and extracted core |
+| offset, output offset untrimmed | reported | -1.46 to 2.12 mV | every corner, 30 samples | reported, extracted core |
 | drive_tt, tracking of 1.6 Vpp into 32 ohm | at most 2% | 0.40% | tt | met, extracted core |
 | drive, the same at every corner | at most 2% | 0.44% | ff_hot | met, extracted core |
 | logic_bench, failed checks (Icarus) | 0 | 0 | | met |
@@ -79,15 +82,15 @@ transition, and each has a stretch row of 1 mV beside it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| pop, power-up with en high, from the start of the ramp to 20 us after done, 32 ohm | at most 10 mV | 3.65 mV (least 1.32) | tt, 3.0 V, sample 4 | met, extracted core |
-| pop_wake, wake of a calibrated driver, 32 ohm | at most 10 mV | 3.87 mV | ss_cold | met, extracted core |
-| pop_sleep, sleep from operation, 32 ohm | at most 10 mV | 5.01 mV | ff_hot | met, extracted core |
-| pop_reset, reset during operation, 32 ohm | at most 10 mV | 5.04 mV | ff_hot | met, extracted core |
-| pop_standby, power-up with en low into 10 kohm \|\| 100 pF | at most 10 mV | 9.53 mV | ss_cold | met, extracted core |
-| pop stretch rows | at most 1 mV | 3.65 to 9.53 mV | | missed (stretch) |
+| pop, power-up with en high, from the start of the ramp to 20 us after done, 32 ohm | at most 10 mV | 3.00 mV (least 0.85) | ss_cold, 3.0 V, sample 5 | met, extracted core |
+| pop_wake, wake of a calibrated driver, 32 ohm | at most 10 mV | 3.85 mV | ss_cold | met, extracted core |
+| pop_sleep, sleep from operation, 32 ohm | at most 10 mV | 5.10 mV | ff_hot | met, extracted core |
+| pop_reset, reset during operation, 32 ohm | at most 10 mV | 5.12 mV | ff_hot | met, extracted core |
+| pop_standby, power-up with en low into 10 kohm \|\| 100 pF | at most 10 mV | 9.54 mV | ss_cold | met, extracted core |
+| pop stretch rows | at most 1 mV | 3.00 to 9.54 mV | | missed (stretch) |
 | feedthrough, 0.8 V peak at 10 kHz at the input in standby, 32 ohm | at most 1 mV | 0.22 uV | ff_hot | met, extracted core |
 | feedthrough_line, the same into 10 kohm \|\| 100 pF | at most 1 mV | 0.055 mV | ff_hot | met, extracted core |
-| standby_ua, vdd, vddo and dvdd with the clock running, iref included | at most 20 uA at tt | 10.51 uA | tt | met, extracted core |
+| standby_ua, vdd, vddo and dvdd with the clock running, iref included | at most 20 uA at tt | 10.53 uA | tt | met, extracted core |
 | wake_cycles, en rising to both mute switches off | at most 12 cycles | 11.64 cycles | ss_cold | met, extracted core |
 
 The project's other rows, from the same runs:
@@ -95,20 +98,20 @@ The project's other rows, from the same runs:
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | icmp, comparator level at 0.5% from the threshold the bench measures, 3 samples a corner | at least 90% of dvdd | 99.999% | ff_hot, sample 1 | met, schematic |
-| sn_loop_pm, margin of the loop holding sn at vcm | at least 45 deg | 66.4 deg | ff_hot | met, schematic |
+| sn_loop_pm, margin of the loop holding sn at vcm | at least 45 deg | 68.8 deg | ff_hot | met, schematic |
 | iq_cal_input, current after a search with 100 mV at the input | 0.85 to 1.15 mA | 1.018 mA | ss_cold | met, extracted core |
-| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 64.7 deg | ff_hot | met, extracted core |
-| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 75.2 deg | ff_hot | met, extracted core |
-| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 58.4 deg | ff_hot | met, extracted core |
-| pm_vcm_bare, line load, vcm through 25 kohm with no capacitor | at least 50 deg | 59.3 deg | ff_hot | met, extracted core |
+| pm_line, phase margin into 10 kohm \|\| 100 pF | at least 50 deg | 64.3 deg | ff_hot | met, extracted core |
+| pm_muted, muted, 32 ohm \|\| 100 pF | at least 50 deg | 75.0 deg | ff_hot | met, extracted core |
+| pm_muted_line, muted, 10 kohm \|\| 100 pF | at least 50 deg | 58.0 deg | ff_hot | met, extracted core |
+| pm_vcm_bare, line load, vcm through 25 kohm with no capacitor | at least 50 deg | 58.9 deg | ff_hot | met, extracted core |
 | hold_track, hold capacitor from inn as a re-mute in operation closes its switch | at most 10 mV | 0.49 mV | ff_hot | met, extracted core |
-| supply_path, shift of the calibrated current with 1 ohm in each array supply path | at most 0.3% | 0.00028% | ss_cold | met, extracted core |
-| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.7 dB | ff_hot | met, extracted core |
-| iq_hold, current with the calibrated code held at the far end of the supply and temperature ranges, 5 samples at every corner | 0.85 to 1.15 mA | 0.926 mA (greatest 1.051) | tt, sample 3 | met, extracted core |
-| iq_hold_change, its change from the calibrated value | at most 5% | 3.72% | ss_cold, sample 3 | met, extracted core |
-| iq_supply_change, change with the code held from 3.0 to 3.6 V at the corner's temperature | at most 2% | 1.32% | ss_cold, sample 4 | met, extracted core |
-| model_code, the model's code against the driver's, 5 samples at every corner | at most 1 code | 1 code | ss_cold, sample 1 | met, model and extracted core |
-| iq_model, the model's own calibrated current, from its block decks | 0.85 to 1.15 mA | 1.018 mA (least 0.985) | ss_cold | met, model on the extracted core |
+| supply_path, shift of the calibrated current with 1 ohm in each array supply path | at most 0.3% | 0.00054% | ss_cold | met, extracted core |
+| loop_gain_3k, loop gain at 3 kHz into 32 ohm | at least 55 dB | 56.4 dB | ff_hot | met, extracted core |
+| iq_hold, current with the calibrated code held at the far end of the supply and temperature ranges, 5 samples at every corner | 0.85 to 1.15 mA | 1.062 mA (least 0.975) | ss_cold, sample 5 | met, extracted core |
+| iq_hold_change, its change from the calibrated value | at most 5% | 2.64% | ss_cold, sample 2 | met, extracted core |
+| iq_supply_change, change with the code held from 3.0 to 3.6 V at the corner's temperature | at most 2% | 1.28% | ss_cold, sample 2 | met, extracted core |
+| model_code, the model's code against the driver's, 5 samples at every corner | at most 1 code | 1 code | ss_cold, sample 3 | met, model and extracted core |
+| iq_model, the model's own calibrated current, from its block decks | 0.85 to 1.15 mA | 1.018 mA (least 0.999) | ss_cold | met, model on the extracted core |
 | p_ratio, n_ratio, array current over 100 sense currents, sukha_out in the driver | at most 1% | 0.86% (P) | ff_hot | met, extracted |
 
 The drawn sukha_out is 22306 um2 with 4042 fF of extracted wiring. It has no DRC error in KLayout's and
@@ -122,8 +125,8 @@ the middle with the loop tails beside their references, and every transistor sit
 Each pin runs on metal2 straight to a metal3 track in the channel beside its row, and metal4 trunks on the
 left join the channels. It is 115245 um2 with 7281 fF of extracted wiring, most of the area in those
 channels. It has no DRC error in either deck and matches its schematic in LVS (196 devices, 132 once
-parallel devices are merged and shorted dummies dropped, 21 ports). A run of `signoff run
-signoff/sukha_dac.toml` outside CI ended SIGNOFF PASS in 2 min 17 s. Its dac bench sets every
+parallel devices are merged and shorted dummies dropped, 21 ports). Its configuration ended SIGNOFF PASS in
+the run named above. Its dac bench sets every
 code on the extracted sukha_dac and sukha_out with the loop muted, and a step is the change of the array
 current from the code below, as a percentage of 1 mA.
 
@@ -132,6 +135,27 @@ current from the code below, as a percentage of 1 mA.
 | tt | 0.688 mA | 0.966 mA | 1.555 mA | 2.78% (0 to 1) | 2.81% (30 to 31) |
 | ss_cold | 0.645 mA | 0.907 mA | 1.464 mA | 2.61% (0 to 1) | 2.67% (30 to 31) |
 | ff_hot | 0.719 mA | 1.010 mA | 1.624 mA | 2.91% (15 to 16) | 2.93% (30 to 31) |
+
+The drawn sukha_icmp (doc/sukha_icmp_layout.png) stands in two bands of ringed devices, each with a metal3
+channel below it for drains, sources and rings and one above it for gates, and metal4 columns where a net
+reaches more than one channel. The reference mirror and the local vbn diode are placed A B B A between
+dummies, and so are the sense-current mirror and its cascodes. The MIM capacitors sit above the upper band
+and the 200 um summing resistor is a snake of eight segments. The block is 26171 um2 with 1099 fF of
+extracted wiring. It has no DRC error in either deck and matches its schematic in LVS (67 devices, 9
+ports), and its configuration ended SIGNOFF PASS in the run named above. Its threshold bench
+sets the muted driver at the nominal code on the extracted sukha_icmp and sukha_out, with every other
+block from its schematic, and bisects an extra replica current sunk from rpd and sourced into rnd; the
+threshold is sp + sn, read on the ammeters on either side of the latch's flip, against 20.3 uA.
+
+| Corner | Threshold | Error against 20.3 uA, within 1% |
+|---|---|---|
+| tt | 20.395 uA | +0.47% |
+| ss_cold | 20.404 uA | +0.51% |
+| ff_hot | 20.430 uA | +0.64% |
+
+On the schematic the same bench reads +0.14 to +0.15% at the three corners (`signoff sim --schematic`, outside
+CI), so the drawn block's wiring moves the threshold by about +0.35 to +0.5%; the cause was not traced to
+one set of nets.
 
 The model, its checks against the transistors and its THD record against level and frequency are in
 doc/model.rst, and the datasheet in doc/datasheet.rst.
