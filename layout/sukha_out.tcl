@@ -3,21 +3,7 @@
 set build_dir build/layout
 file mkdir $build_dir
 
-# Geometry helpers
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc area {layer x0 y0 x1 y1} {
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    paint $layer
-}
-
-proc tag {name layer x0 y0 x1 y1} {
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    label $name c $layer
-}
+source layout/geometry.tcl
 
 # Device cells
 

@@ -252,7 +252,7 @@ the jack. In standby the input may carry a signal, which the break keeps off the
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit per leaf block, and sukha_core.spice, which wires them |
-| layout/ | the Magic scripts that draw sukha_out, sukha_dac and sukha_icmp, and the script of their pictures |
+| layout/ | the Magic scripts that draw sukha_out, sukha_dac and sukha_icmp, their shared geometry helpers, and the script of their pictures |
 | rtl/ | the calibration logic sukha_cal in SystemVerilog, and its Icarus bench |
 | benches/ | ngspice benches and the harness that they share |
 | model/ | the error and noise model in Python, with the decks of its block simulations |
