@@ -518,6 +518,15 @@ A code apart at ss_cold sample 1
   and with the drain loops in charge fp must follow rp through the fp loop, which the step tests show
   settling in about 0.5 to 1 us, where the diode followed at once. The run left it there.
 
+The comparator's first layout
+  The first drawing of sukha_icmp put its devices in one row with long tracks, which left about 190 fF on
+  the latch nodes out_a and out_b. The threshold bench of signoff/sukha_icmp.toml on that extracted block
+  read -0.86, -0.50 and -1.49% against 20.3 uA at tt, ss_cold and ff_hot, and ff_hot missed its 1%. The
+  block was redrawn in two bands with short gate and drain channels, and the same bench then read +0.47 to
+  +0.64% (the run named in the README). Scratch copies with groups of the drawn wiring capacitance taken
+  out (sum and balance, latch and preamplifier, the sn loop, clock, bias) each still read +0.48 to
+  +0.68%, and with all of it out +0.12%, so the remaining shift is spread over the block.
+
 Line drive into cable capacitance
 ---------------------------------
 
