@@ -186,7 +186,7 @@ is 32 ohm || 100 pF unless stated.
      - at most 5%; at most 2%
      - extracted core
    * - Calibration time
-     - from the start of a 10 us supply ramp to a settled current
+     - from the start of a 10 us supply ramp, with rst_n released at its end, to a settled current
      - 32.5 cycles
      - 32.9 cycles
      - 40 cycles
@@ -264,13 +264,13 @@ is 32 ohm || 100 pF unless stated.
      - reported
      - extracted core
    * - Power-up pop
-     - en high, largest abs(out - vmid) from the ramp to 20 us after done
+     - en high, 10 us supply ramp, largest abs(out - vmid) from its start to 20 us after done
      - 0.98 mV
      - 3.65 mV
      - at most 10 mV
      - extracted core
    * - Power-up pop into a line
-     - en low, 10 kohm || 100 pF
+     - en low, 10 us supply ramp, 10 kohm || 100 pF; a 1 us ramp exceeds 10 mV
      - 5.89 mV
      - 9.53 mV
      - at most 10 mV

@@ -82,16 +82,19 @@ transition, and each has a stretch row of 1 mV beside it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| pop, power-up with en high, from the start of the ramp to 20 us after done, 32 ohm | at most 10 mV | 3.00 mV (least 0.85) | ss_cold, 3.0 V, sample 5 | met, extracted core |
+| pop, power-up with en high from a 10 us supply ramp, from its start to 20 us after done, 32 ohm | at most 10 mV | 3.00 mV (least 0.85) | ss_cold, 3.0 V, sample 5 | met, extracted core |
 | pop_wake, wake of a calibrated driver, 32 ohm | at most 10 mV | 3.85 mV | ss_cold | met, extracted core |
 | pop_sleep, sleep from operation, 32 ohm | at most 10 mV | 5.10 mV | ff_hot | met, extracted core |
 | pop_reset, reset during operation, 32 ohm | at most 10 mV | 5.12 mV | ff_hot | met, extracted core |
-| pop_standby, power-up with en low into 10 kohm \|\| 100 pF | at most 10 mV | 9.54 mV | ss_cold | met, extracted core |
+| pop_standby, power-up with en low from a 10 us supply ramp into 10 kohm \|\| 100 pF | at most 10 mV | 9.54 mV | ss_cold | met, extracted core |
 | pop stretch rows | at most 1 mV | 3.00 to 9.54 mV | | missed (stretch) |
 | feedthrough, 0.8 V peak at 10 kHz at the input in standby, 32 ohm | at most 1 mV | 0.22 uV | ff_hot | met, extracted core |
 | feedthrough_line, the same into 10 kohm \|\| 100 pF | at most 1 mV | 0.055 mV | ff_hot | met, extracted core |
 | standby_ua, vdd, vddo and dvdd with the clock running, iref included | at most 20 uA at tt | 10.53 uA | tt | met, extracted core |
 | wake_cycles, en rising to both mute switches off | at most 12 cycles | 11.64 cycles | ss_cold | met, extracted core |
+
+A 1 us supply ramp with en low into 10 kohm || 100 pF exceeds the 10 mV of pop_standby (the standby bench
+with both supply ramps shortened to 1 us, run at tt).
 
 The project's other rows, from the same runs:
 
@@ -232,11 +235,12 @@ temperature, which is the hold after an operation of any length, and prints that
 | trim[4:0] | output | dvdd level | trim code |
 
 The codec releases rst_n only once both supplies are up, and with en high the driver then wakes and calibrates
-by itself. With en low it stays in standby and calibrates on its first wake. vcm and vmid must be settled
-before rst_n is released. The clock must run through every transition: the wake, the sleep, and a reset in
-operation, which mutes and ramps the stage down before it holds it. Only the code returns to the nominal
-01010 at once on a reset, and done falls at once. A clock that stops during a transition leaves the stage
-where it is until the clock returns.
+by itself. The calibration time is counted with rst_n released at the end of a 10 us supply ramp, and a later
+release adds its delay to it. With en low it stays in standby and calibrates on its first wake. vcm and vmid
+must be settled before rst_n is released. The clock must run through every transition: the wake, the sleep,
+and a reset in operation, which mutes and ramps the stage down before it holds it. Only the code returns to
+the nominal 01010 at once on a reset, and done falls at once. A clock that stops during a transition leaves
+the stage where it is until the clock returns.
 
 The input must stay at vcm during the calibration and during each wake and sleep. During the search the
 input is muted: a switch hands the input current from a tap of Rin to the output, and inn is tied through
