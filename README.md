@@ -94,7 +94,7 @@ transition, and each has a stretch row of 1 mV beside it.
 | wake_cycles, en rising to both mute switches off | at most 12 cycles | 11.64 cycles | ss_cold | met, extracted core |
 
 A 1 us supply ramp with en low into 10 kohm || 100 pF exceeds the 10 mV of pop_standby (the standby bench
-with both supply ramps shortened to 1 us, run at tt).
+with both supply ramps shortened to 1 us, run once at tt; that ramp is not one of the project's benches).
 
 The project's other rows, from the same runs:
 
