@@ -496,6 +496,20 @@ took the time back without moving a limit:
   At tt the startup deck gave the same current to 0.001% and the same pop to 0.02%, 97 s against 116 s.
 - The model bench may run for 15 minutes.
 
+The model bench's time-out, again
+  In the passing run of `.ci/run` on f1c5b4e (51 min 28 s on 8 cores) the model bench's run at ss_cold
+  took 13.9 minutes against its 15, and its corner runs at tt and ff_hot 12.0 and 12.6. No other run of
+  any configuration came within a tenth of its time-out; the next nearest, modes at 12.3 of 30 minutes,
+  had more than twice its time to spare. The next run, on 146c518, a change to the documents alone,
+  failed after 54 min 20 s. Only the last lines of its log were kept, and they show the comparator's and
+  the output core's configurations passing, so the item that failed was not seen there. A second run of
+  `.ci/run` on 146c518, on a clean clone here, showed it: the model bench's run at ss_cold was stopped at
+  15.0 minutes, in its noise decks, before it printed a figure, and the corner runs at tt and ff_hot took
+  13.5 and 13.8 minutes (that run was then ended by hand). Of the ss_cold run's time, the comparator
+  search (24 transients of the whole core, each with gmin stepping at its operating point) takes about
+  four minutes, and the untrimmed sweep and the driver's calibration three each. The bench may now run
+  for 30 minutes; no deck, figure or limit moved.
+
 A code's edge in the supply-path row
   The row supply_path took the change of the calibrated current between two transistor searches, one
   with 1 ohm in each array supply path and one without. In the run of `.ci/run` on commit 4280413 the
