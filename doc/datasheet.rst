@@ -270,8 +270,8 @@ is 32 ohm || 100 pF unless stated.
      - at most 10 mV
      - extracted core
    * - Power-up pop into a line
-     - en low, 10 us supply ramp, 10 kohm || 100 pF; a 1 us ramp exceeds 10 mV (the standby bench with 1 us
-       ramps, run once at tt)
+     - en low, 10 us supply ramp, 10 kohm || 100 pF; a 1 us ramp exceeds 10 mV (12.2 mV from the standby
+       bench with 1 us ramps, run once at tt on the circuit of f1c5b4e)
      - 5.89 mV
      - 9.53 mV
      - at most 10 mV

@@ -508,7 +508,8 @@ The model bench's time-out, again
   13.5 and 13.8 minutes (that run was then ended by hand). Of the ss_cold run's time, the comparator
   search (24 transients of the whole core, each with gmin stepping at its operating point) takes about
   four minutes, and the untrimmed sweep and the driver's calibration three each. The bench may now run
-  for 30 minutes; no deck, figure or limit moved.
+  for 30 minutes; no deck, figure or limit moved. With that, the run of `.ci/run` on cc52ae5 passed in
+  54 min 16 s on 8 cores, its ss_cold model run taking 14.7 minutes, with the same figures as on f1c5b4e.
 
 A code's edge in the supply-path row
   The row supply_path took the change of the calibrated current between two transistor searches, one

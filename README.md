@@ -93,8 +93,9 @@ transition, and each has a stretch row of 1 mV beside it.
 | standby_ua, vdd, vddo and dvdd with the clock running, iref included | at most 20 uA at tt | 10.53 uA | tt | met, extracted core |
 | wake_cycles, en rising to both mute switches off | at most 12 cycles | 11.64 cycles | ss_cold | met, extracted core |
 
-A 1 us supply ramp with en low into 10 kohm || 100 pF exceeds the 10 mV of pop_standby (the standby bench
-with both supply ramps shortened to 1 us, run once at tt; that ramp is not one of the project's benches).
+A 1 us supply ramp with en low into 10 kohm || 100 pF exceeds the 10 mV of pop_standby: 12.2 mV at tt, from
+the standby bench with both supply ramps shortened to 1 us, run once on the circuit of f1c5b4e (that ramp is
+not one of the project's benches, and no other corner or sample was run).
 
 The project's other rows, from the same runs:
 
